@@ -1,0 +1,33 @@
+* Switching charge search
+* Bisects the charge in crossing 1 at the present vth until the channel just
+* trips; leaves q_found in electrons, and q_edge = 1 when the search ran into a
+* bracket end.
+.control
+let lo = q_lo
+let hi = q_hi
+let step = 0
+while step lt 9
+  let mid = (lo + hi) / 2
+  alterparam q1 = $&mid
+  reset
+  save hit
+  tran 20p 52n 0 50p
+  meas tran decided find v(hit) at=51n
+  if decided gt 0.5
+    let hi = mid
+  else
+    let lo = mid
+  end
+  let step = step + 1
+  destroy
+end
+let q_found = (lo + hi) / 2
+let q_edge = 0
+if q_found lt q_lo + (q_hi - q_lo) / 256
+  let q_edge = 1
+end
+if q_found gt q_hi - (q_hi - q_lo) / 256
+  let q_edge = 1
+end
+alterparam q1 = 0
+.endc

@@ -1,0 +1,40 @@
+Hits in adjacent crossings
+* The 600 e switching point is found at the corner first; then crossings 0 to 5
+* are empty (reset), empty, 1 ke, 1 ke, empty, empty.
+
+.param vdd=1.2 vddd=1.2 cd=50f ileak=0 vth=0.08
+.param q1=0 q2=0 q3=0 q4=0 q5=0 q6=0 q7=0 q8=0 q9=0
+.include netlist/pixel_channel.spice
+.include bench/channel_fixture.spice
+
+.control
+let qsearch = 600
+let vth_lo = 0
+let vth_hi = 0.2
+.endc
+.include bench/vth_search.spice
+
+.control
+alterparam q2 = 1000
+alterparam q3 = 1000
+reset
+save hit
+tran 20p 152n 0 50p
+meas tran d0 find v(hit) at=26n
+meas tran d1 find v(hit) at=51n
+meas tran d2 find v(hit) at=76n
+meas tran d3 find v(hit) at=101n
+meas tran d4 find v(hit) at=126n
+meas tran d5 find v(hit) at=151n
+
+* count crossings reported wrongly
+let errors = (d0 gt 0.5) + (d1 gt 0.5) + (d2 lt 0.5) + (d3 lt 0.5) + (d4 gt 0.5) + (d5 gt 0.5)
+if vth_edge gt 0
+  echo "note: the vth search ran into its bracket, so the pattern is not judged"
+  let errors = errors + 6
+end
+let vth_mv = vth_found * 1000
+echo "vth_mv = $&vth_mv"
+echo "errors = $&errors"
+.endc
+.end

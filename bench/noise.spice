@@ -1,0 +1,105 @@
+Equivalent noise charge
+* ngspice devices are silent in transient, so the ENC is an estimate: the
+* .noise spectrum at the follower output, integrated from 1 MHz to 1 GHz, over
+* the charge gain of a transient hit. The comparator is held in its compare state.
+
+.param cd=50f ileak=0
+.param qe=1.602176634e-19 qhit=750 thit=0.5n
+.param az=1 hold_a=0.3 hold_b=0.3
+
+* supplies
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+
+* bias stand-in at the shared mirror sizes
+Ibp vbp 0 0.25u
+XMbp vbp vbp vdda vdda sg13_lv_pmos w=1u l=2u
+Ibn vdda vbn 0.25u
+XMbn vbn vbn 0 0 sg13_lv_nmos w=1u l=2u
+Ikt vkt 0 2.4n
+XMkt vkt vkt vdda vdda sg13_lv_pmos w=1u l=10u
+Vbl vbl 0 0.55
+Cbp vbp vdda 1n
+Cbn vbn 0 1n
+Ckt vkt vdda 1n
+
+* sensor, leakage and a hit of exact charge
+Cd in 0 {cd}
+Ileak in 0 {ileak}
+Ihit in 0 DC 0 AC 1 PULSE(0 {qhit*qe/thit} 2n 0.2n 0.2n 0.3n 1)
+XCinj cal in cap_cmim w=2.66u l=2.66u
+Rcal cal 0 1k
+
+* amplifier chain
+Xcsa in out vbp vdda 0 csa
+Xfeedback in out in vbl vkt vdda 0 feedback
+Xfollower out sf vbn vdda 0 follower
+
+* comparator phases: az = 1 is the reset phase, az = 0 the compare phase
+Vaz1 az1_src 0 {az*vddd}
+Raz1 az1_src az1 1k
+Vaz1n az1n_src 0 {(1-az)*vddd}
+Raz1n az1n_src az1_n 1k
+Vaz2 az2_src 0 {az*vddd}
+Raz2 az2_src az2 1k
+Vaz2n az2n_src 0 {(1-az)*vddd}
+Raz2n az2n_src az2_n 1k
+Vstep step_src 0 {(1-az)*vddd}
+Rstep step_src step 1k
+Vstepn stepn_src 0 {az*vddd}
+Rstepn stepn_src step_n 1k
+Vvth vth_src 0 0.08
+Rvth vth_src vth 1k
+Xcomparator sf vth az1 az1_n az2 az2_n step step_n decision vbp vbn vdda vddd 0 comparator
+
+* Hold the floating comparator nodes at their zeroed voltages. 10 GOhm does
+* not load them on the time scale of a hit.
+Rhold_a xcomparator.a hold_a_src 10G
+Vhold_a hold_a_src 0 {hold_a}
+Rhold_b xcomparator.b hold_b_src 10G
+Vhold_b hold_b_src 0 {hold_b}
+
+* estimated wire loads between blocks
+Xw_in in 0 cparasitic c=3f
+Xw_out out 0 cparasitic c=2f
+Xw_sf sf 0 cparasitic c=2f
+Xw_decision decision 0 cparasitic c=1f
+
+.control
+set num_threads=1
+
+* find the zeroed voltages in the reset phase
+echo "operating point in the reset phase"
+op
+let zero_a = v(xcomparator.a)
+let zero_b = v(xcomparator.b)
+
+* compare phase with the floating nodes held
+alterparam az = 0
+alterparam hold_a = $&zero_a
+alterparam hold_b = $&zero_b
+reset
+
+* integrate the output noise over the band
+echo "noise from 1 MHz to 1 GHz"
+noise v(sf) Ihit dec 50 1meg 1g
+setplot noise2
+let vnoise_uv = onoise_total * 1e6
+echo "vnoise_uv = $&vnoise_uv"
+
+* keep the noise in a variable, since the next analysis opens a new plot
+set vnoise_uv = "$&vnoise_uv"
+
+* charge gain from a 750 e hit
+echo "transient of a 750 e hit"
+save sf
+tran 20p 40n 0 50p
+meas tran sf_base find v(sf) at=1.9n
+meas tran sf_peak max v(sf) from=2n to=40n
+let gain_v_per_e = (sf_peak - sf_base) / 750
+let gain_uv_per_e = gain_v_per_e * 1e6
+let enc_e = $vnoise_uv / gain_uv_per_e
+echo "gain_uv_per_e = $&gain_uv_per_e"
+echo "enc_e = $&enc_e"
+.endc
+.end

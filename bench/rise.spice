@@ -1,0 +1,116 @@
+Amplifier rise time
+* 750 e at Cd 50 fF with the comparator held in its compare state; the 10 to
+* 90 % rise is read at the CSA output.
+
+.param cd=50f ileak=0
+.param qe=1.602176634e-19 qhit=750 thit=0.5n
+.param az=1 hold_a=0.3 hold_b=0.3
+
+* supplies
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+
+* bias stand-in at the shared mirror sizes
+Ibp vbp 0 0.25u
+XMbp vbp vbp vdda vdda sg13_lv_pmos w=1u l=2u
+Ibn vdda vbn 0.25u
+XMbn vbn vbn 0 0 sg13_lv_nmos w=1u l=2u
+Ikt vkt 0 2.4n
+XMkt vkt vkt vdda vdda sg13_lv_pmos w=1u l=10u
+Vbl vbl 0 0.55
+Cbp vbp vdda 1n
+Cbn vbn 0 1n
+Ckt vkt vdda 1n
+
+* sensor, leakage and a hit of exact charge
+Cd in 0 {cd}
+Ileak in 0 {ileak}
+Ihit in 0 PULSE(0 {qhit*qe/thit} 2n 0.2n 0.2n 0.3n 1)
+XCinj cal in cap_cmim w=2.66u l=2.66u
+Rcal cal 0 1k
+
+* amplifier chain
+Xcsa in out vbp vdda 0 csa
+Xfeedback in out in vbl vkt vdda 0 feedback
+Xfollower out sf vbn vdda 0 follower
+
+* comparator phases: az = 1 is the reset phase, az = 0 the compare phase
+Vaz1 az1_src 0 {az*vddd}
+Raz1 az1_src az1 1k
+Vaz1n az1n_src 0 {(1-az)*vddd}
+Raz1n az1n_src az1_n 1k
+Vaz2 az2_src 0 {az*vddd}
+Raz2 az2_src az2 1k
+Vaz2n az2n_src 0 {(1-az)*vddd}
+Raz2n az2n_src az2_n 1k
+Vstep step_src 0 {(1-az)*vddd}
+Rstep step_src step 1k
+Vstepn stepn_src 0 {az*vddd}
+Rstepn stepn_src step_n 1k
+Vvth vth_src 0 0.08
+Rvth vth_src vth 1k
+Xcomparator sf vth az1 az1_n az2 az2_n step step_n decision vbp vbn vdda vddd 0 comparator
+
+* Hold the floating comparator nodes at their zeroed voltages. 10 GOhm does
+* not load them on the time scale of a hit.
+Rhold_a xcomparator.a hold_a_src 10G
+Vhold_a hold_a_src 0 {hold_a}
+Rhold_b xcomparator.b hold_b_src 10G
+Vhold_b hold_b_src 0 {hold_b}
+
+* estimated wire loads between blocks
+Xw_in in 0 cparasitic c=3f
+Xw_out out 0 cparasitic c=2f
+Xw_sf sf 0 cparasitic c=2f
+Xw_decision decision 0 cparasitic c=1f
+
+.control
+set num_threads=1
+
+* find the zeroed voltages in the reset phase
+echo "operating point in the reset phase"
+op
+let zero_a = v(xcomparator.a)
+let zero_b = v(xcomparator.b)
+let out_dc = v(out)
+let in_dc = v(in)
+let cascode_dc = v(xcsa.cascode)
+let sf_dc = v(sf)
+echo "in_v = $&in_dc"
+echo "out_v = $&out_dc"
+echo "cascode_v = $&cascode_dc"
+echo "sf_v = $&sf_dc"
+
+* compare phase with the floating nodes held
+alterparam az = 0
+alterparam hold_a = $&zero_a
+alterparam hold_b = $&zero_b
+reset
+echo "transient of a 750 e hit"
+save out sf
+tran 20p 40n 0 50p
+meas tran base find v(out) at=1.9n
+meas tran peak max v(out) from=2n to=40n
+meas tran sf_base find v(sf) at=1.9n
+meas tran sf_peak max v(sf) from=2n to=40n
+let level10 = base + 0.1 * (peak - base)
+let level90 = base + 0.9 * (peak - base)
+let t10 = -1
+let t90 = -1
+meas tran t10 when v(out)=$&level10 rise=1
+meas tran t90 when v(out)=$&level90 rise=1
+
+* report no rise time if a crossing was not found
+let rise_ns = 1000
+if t10 gt 0
+  if t90 gt t10
+    let rise_ns = (t90 - t10) * 1e9
+  end
+end
+let gain_mv_per_ke = (peak - base) * 1e3 / 0.75
+let follower_gain_mv_per_ke = (sf_peak - sf_base) * 1e3 / 0.75
+echo "rise_ns = $&rise_ns"
+echo "gain_mv_per_ke = $&gain_mv_per_ke"
+echo "follower_gain_mv_per_ke = $&follower_gain_mv_per_ke"
+.endc
+.end

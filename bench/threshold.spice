@@ -1,0 +1,23 @@
+Threshold at a fixed global vth
+* vth is the global setting that puts the typical channel near 600 e; the
+* switching charge is bisected for this corner and mismatch sample.
+
+.param vdd=1.2 vddd=1.2 cd=50f ileak=0 vth=0.08
+.param q1=0 q2=0 q3=0 q4=0 q5=0 q6=0 q7=0 q8=0 q9=0
+.include netlist/pixel_channel.spice
+.include bench/channel_fixture.spice
+
+.control
+let q_lo = 100
+let q_hi = 1400
+.endc
+.include bench/charge_search.spice
+
+.control
+if q_edge gt 0
+  echo "note: the charge search ran into its bracket"
+  let q_found = 1e6
+end
+echo "threshold_e = $&q_found"
+.endc
+.end

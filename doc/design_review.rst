@@ -1,0 +1,157 @@
+Design review
+=============
+
+The plan of the channel was reviewed against the specification before any
+design work, and a second reading of the plan followed. The table keeps each
+fault that was shown with a failing case, its severity, the fix that the plan
+or the design took, and the bench or run that covers it. "Covered" means that
+the bench exists and prints the figure in every ``signoff run``; "later" names
+the part of the work that is still to cover it, and that part is listed in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Two common-source stages and a NOR gate invert the decision, so every
+       crossing of the hits pattern is wrong.
+     - high
+     - Non-inverting path: stage 2 rises on a hit, and a kit ``and2`` with
+       ``az2_n`` gates it and holds D low in reset without crowbar current.
+     - Covered: ``comparator`` bench (``hit_ok``, ``empty_ok``, ``first_ok``),
+       ``hits`` and ``recovery`` rows.
+   * - 2
+     - High-gain stages saturate on the wrong side of the threshold step and
+       recover too late for the clock edge.
+     - high
+     - Stages of moderate gain (about 10) with time constants near 1 ns; the
+       ``and2`` and the flip-flop give the final gain.
+     - Covered: ``comparator`` bench (``decision_ns``, ``setup_slack_ns``) and
+       the ``hits`` row at every corner.
+   * - 3
+     - A falling return ramp, a negative threshold shift or a negative model
+       disagreement fails a lone maximum.
+     - high
+     - ``ramp_e``, ``shift_e`` and ``agreement_e`` are printed as magnitudes.
+     - Covered: ``recovery`` and ``leakage`` benches. ``model`` later, with the
+       Python model.
+   * - 4
+     - A strong-inversion reference gives a 3.2 nA tail and a 138 e return
+       ramp at ff_hot.
+     - medium
+     - Reference core in weak inversion over rppd, so the tail scales as T/R.
+     - Covered: ``bias`` bench (``tail_na``) and the ``return_ramp`` row at
+       every corner. The ff, 60 C, 1.08 V crossing run comes with the corner
+       work.
+   * - 5
+     - The auto-zero's two samples double the white noise at the decision, so
+       the occupancy at 600 e is near 3e-6.
+     - medium
+     - The model weights the ``.noise`` spectrum by the two-sample difference
+       and adds kT/C; the CSA input branch runs at 6 uA.
+     - Later: the Python model and its tests.
+   * - 6
+     - The compensation loop's gain is near one at DC and never crosses 0 dB,
+       so its margin is undefined.
+     - medium
+     - The ``loop`` bench prints 180 degrees when the gain never reaches one,
+       with the DC gain and the peak, worse of 0 and 0.5 nA leakage.
+     - Covered: ``loop`` bench at Cd 0, 50 and 100 fF.
+   * - 7
+     - ``az1`` injection is not stored by stage 2 and the hit started while the
+       switches were closed.
+     - medium
+     - Systematic offset absorbed by the global ``vth``, kept small with a
+       CMOS switch and half-size dummies; hits arrive 1.5 ns into the compare
+       phase.
+     - Covered: ``comparator`` bench (``offset_mv``). ``model_agreement``
+       later.
+   * - 8
+     - The Cth plate's step kicks the follower output near the 10 % level of
+       a 750 e signal.
+     - medium
+     - ``rise`` holds the comparator in its compare state and reads the CSA
+       output.
+     - Covered: ``rise`` row.
+   * - 9
+     - A regular-Vt follower and an NMOS az switch have no headroom at
+       ss_cold.
+     - medium
+     - Long-channel follower and CMOS switches with complementary phases.
+     - Covered: ``follower`` bench (``source_v``, ``sink_vds_v``, ``gain``)
+       and ``comparator`` bench (``switch_kohm``).
+   * - 10
+     - Counted from the start of the supply ramp, the settling uses the whole
+       2 us.
+     - medium
+     - ``start_us`` counts from the end of the ramp.
+     - Covered: ``bias_startup`` row.
+   * - 11
+     - At ss_cold with Cd 100 fF the signal reaches the threshold too late.
+     - medium
+     - Function rows stand at Cd 50 fF; the datasheet shows threshold and
+       timing over Cd 0 to 100 fF.
+     - Later: characterisation run for the datasheet.
+   * - 12
+     - Bisection benches on extracted netlists approach the CI time target.
+     - medium
+     - Brackets bounded near the expected switching point, nine samples each.
+     - Later: wall times read from the sign-off logs once the core is drawn.
+   * - 13
+     - Delay cells and the flip-flop clock switch about 140 fF at 40 MHz.
+     - low
+     - Minimum inverters for the short delays, no delay cells.
+     - Covered: ``power`` bench prints ``vdda`` and ``vddd`` power apart.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Only the core is drawn, so a 0.1 fF coupling from ``az2`` to ``in`` in
+       the top-level wiring would inject about 750 e in every empty crossing
+       unseen.
+     - high
+     - Draw ``pixel_channel`` whole, with every block and its wiring, and run
+       the binding rows on its extracted netlist.
+     - Later: layout. Listed in ``signoff/pending``.
+   * - 2
+     - A routed clock tree can move the decision register's edge past the
+       fall of D, and no constraint bounds it.
+     - high
+     - Constrain the decision input by the comparator's earliest fall against
+       ``clk_ff`` at each corner, and simulate the routed netlist with its
+       clock buffers.
+     - Later: logic and flow. Listed in ``signoff/pending``.
+   * - 3
+     - A dead reference leaves its outputs at their own final values, so a
+       voltage-based settling time reads near zero.
+     - high
+     - ``startup`` times the currents that the outputs set against the live
+       operating point and fails when they never get there.
+     - Covered: ``bias_startup`` row and the planted start-up fault.
+   * - 4
+     - ENC read with the comparator in reset is filtered by Cc into the
+       self-biased first stage, about 20 % low.
+     - medium
+     - ``noise`` holds the comparator in its compare state, its floating
+       inputs held through a bench resistance too large to matter above
+       1 MHz, for both the noise and the charge gain.
+     - Covered: ``enc`` row.

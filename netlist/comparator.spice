@@ -1,0 +1,43 @@
+* Auto-zeroed two-stage comparator
+.subckt comparator in vth az1 az1_n az2 az2_n step step_n out vbp vbn vdda vddd vss
+
+* input coupling and threshold step
+XCc a in cap_cmim w=5.11u l=5.11u ; 40 fF, top plate on the floating node
+XCth a plate cap_cmim w=1.58u l=1.58u ; 4 fF, 600 e at a vth near 77 mV
+XSth_n plate step_n vth vss sg13_lv_nmos w=0.3u l=0.13u ; vth is near ground, so the NMOS carries it
+XSth_p plate step vth vdda sg13_lv_pmos w=0.3u l=0.13u ; covers a trimmed vth well above ground
+XSgnd plate step vss vss sg13_lv_nmos w=0.3u l=0.13u ; a PMOS would pass nothing at vss
+
+* stage 1, common source
+XM1 out1 a vss vss sg13_lv_nmos w=2u l=0.3u ; zero point 0.32 V at tt, 0.41 V at ss_cold
+XM1d out1 out1 vss vss sg13_lv_nmos w=0.15u l=0.4u ; one tenth of XM1 sets the gain near 10 and clamps the wrong side
+XL1 out1 vbp vdda vdda sg13_lv_pmos w=8u l=2u ng=2 ; 2 uA from vbp
+
+* stage 1 zero switch with half-size dummies on the floating node
+XS1n out1 az1 a vss sg13_lv_nmos w=0.3u l=0.13u
+XS1p out1 az1_n a vdda sg13_lv_pmos w=0.3u l=0.13u
+XD1n a az1_n a vss sg13_lv_nmos w=0.15u l=0.13u
+XD1p a az1 a vdda sg13_lv_pmos w=0.15u l=0.13u
+
+* stage 2, AC-coupled common source
+XC2 b out1 cap_cmim w=3.6u l=3.6u ; 20 fF, several times the gate load of XM2
+XM2 out2 b vss vss sg13_lv_nmos w=0.3u l=0.2u ; short channel keeps the gain near 10
+XL2 out2 vbp vdda vdda sg13_lv_pmos w=4u l=2u ng=2 ; 1 uA from vbp
+
+* stage 2 zero switch with half-size dummies on the floating node
+XS2n out2 az2 b vss sg13_lv_nmos w=0.3u l=0.13u
+XS2p out2 az2_n b vdda sg13_lv_pmos w=0.3u l=0.13u
+XD2n b az2_n b vss sg13_lv_nmos w=0.15u l=0.13u
+XD2p b az2 b vdda sg13_lv_pmos w=0.15u l=0.13u
+
+* output gate, held low while stage 2 sits at its zero
+Xgate out out2 az2_n vddd vss sg13g2_and2_1
+
+* estimated wire loads
+Xw_a a vss cparasitic c=2f
+Xw_plate plate vss cparasitic c=1f
+Xw_out1 out1 vss cparasitic c=1f
+Xw_b b vss cparasitic c=1f
+Xw_out2 out2 vss cparasitic c=1f
+
+.ends comparator
