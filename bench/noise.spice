@@ -11,17 +11,12 @@ Equivalent noise charge
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 
-* bias stand-in at the shared mirror sizes
-Ibp vbp 0 0.25u
-XMbp vbp vbp vdda vdda sg13_lv_pmos w=1u l=2u
-Ibn vdda vbn 0.25u
-XMbn vbn vbn 0 0 sg13_lv_nmos w=1u l=2u
-Ikt vkt 0 2.4n
-XMkt vkt vkt vdda vdda sg13_lv_pmos w=1u l=10u
-Vbl vbl 0 0.55
-Cbp vbp vdda 1n
-Cbn vbn 0 1n
-Ckt vkt vdda 1n
+* bias
+Xbias vbp vbn vkt vbl vdda 0 bias
+Xw_vbp vbp 0 cparasitic c=3f
+Xw_vbn vbn 0 cparasitic c=2f
+Xw_vkt vkt 0 cparasitic c=1f
+Xw_vbl vbl 0 cparasitic c=1f
 
 * sensor, leakage and a hit of exact charge
 Cd in 0 {cd}

@@ -3,7 +3,7 @@ Channel power at 40 MHz
 * vdda and vddd are averaged over crossings 1 to 9. The clock, reset and vth
 * sources are bench sources and are not counted.
 
-.param vdd=1.2 vddd=1.2 cd=50f ileak=0 vth=0.08
+.param vdd=1.2 vddd=1.2 cd=50f ileak=0 vth=0.025
 .param q1=0 q2=0 q3=1000 q4=0 q5=0 q6=1000 q7=0 q8=0 q9=0
 .include netlist/pixel_channel.spice
 .include bench/channel_fixture.spice

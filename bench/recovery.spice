@@ -17,7 +17,10 @@ save xdut.out
 tran 20p 52n 0 50p
 meas tran base find v(xdut.out) at=38.5n
 meas tran peak max v(xdut.out) from=39n to=51n
-let gain_v_per_e = (peak - base) / 1000
+let gain_lone = (peak - base) / 1000
+
+* keep the gain in a variable, since destroy removes this plot's vectors
+set gain_lone = "$&gain_lone"
 destroy
 alterparam q1 = 0
 let qsearch = 600
@@ -49,6 +52,7 @@ if vth_edge gt 0
 end
 
 * return slope over 48 ns, scaled to one compare phase
+let gain_v_per_e = $gain_lone
 let ramp_e = abs(out_late - out_early) * (12.5 / 48) / gain_v_per_e
 let gain_uv_per_e = gain_v_per_e * 1e6
 let vth_mv = vth_found * 1000
