@@ -1,12 +1,15 @@
 * Switching charge search
-* Bisects the charge in crossing 1 at the present vth until the channel just
-* trips; leaves q_found in electrons, and q_edge = 1 when the search ran into a
-* bracket end.
+* Bisects the charge in crossing 1 at the present vth over q_steps halvings of
+* the bracket q_lo to q_hi; leaves q_found in electrons, and q_edge = 1 when
+* the search ran into a bracket end.
 .control
 let lo = q_lo
 let hi = q_hi
 let step = 0
-while step lt 9
+repeat 16
+  if step ge q_steps
+    break
+  end
   let mid = (lo + hi) / 2
   alterparam q1 = $&mid
   reset
@@ -23,10 +26,11 @@ while step lt 9
 end
 let q_found = (lo + hi) / 2
 let q_edge = 0
-if q_found lt q_lo + (q_hi - q_lo) / 256
+let q_resolution = (q_hi - q_lo) / 2 ^ q_steps
+if q_found lt q_lo + q_resolution
   let q_edge = 1
 end
-if q_found gt q_hi - (q_hi - q_lo) / 256
+if q_found gt q_hi - q_resolution
   let q_edge = 1
 end
 alterparam q1 = 0

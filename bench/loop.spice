@@ -94,7 +94,7 @@ alterparam az = 0
 alterparam hold_a = $&zero_a
 alterparam hold_b = $&zero_b
 
-while leak lt 2
+repeat 2
   let ileak_now = leak * 0.5e-9
   alterparam ileak = $&ileak_now
   reset
@@ -111,7 +111,7 @@ while leak lt 2
   end
 
   let probe = 0
-  while probe lt 2
+  repeat 2
 
     * Drop the plots of the last loop, so that a failed analysis leaves no
     * old vectors behind to be measured.
@@ -167,7 +167,17 @@ while leak lt 2
     let unity = 0
     let crossings = 0
     let k = 1
-    while k lt points
+    let points_scan = 0
+    if valid gt 0
+      let points_scan = points
+    end
+
+    * Scan at most 400 points, more than the 201 of the sweep, so that an
+    * invalid length can't run the loop on.
+    repeat 400
+      if k ge points_scan
+        break
+      end
       let a = gain_db[k - 1]
       let b = gain_db[k]
       if a * b le 0

@@ -1,7 +1,9 @@
 Equivalent noise charge
-* ngspice devices are silent in transient, so the ENC is an estimate: the
-* .noise spectrum at the follower output, integrated from 1 MHz to 1 GHz, over
-* the charge gain of a transient hit. The comparator is held in its compare state.
+
+* ngspice devices are silent in transient, so the ENC is an estimate from the
+* .noise spectrum and the charge gain of a transient hit. Both are taken with
+* the comparator in its compare state, which loads the follower less than the
+* reset state and so does not filter the noise.
 
 .param cd=50f ileak=0
 .param qe=1.602176634e-19 qhit=750 thit=0.5n
@@ -47,11 +49,12 @@ Vvth vth_src 0 0.08
 Rvth vth_src vth 1k
 Xcomparator sf vth az1 az1_n az2 az2_n step step_n decision vbp vbn vdda vddd 0 comparator
 
-* Hold the floating comparator nodes at their zeroed voltages. 10 GOhm does
-* not load them on the time scale of a hit.
-Rhold_a xcomparator.a hold_a_src 10G
+* Hold the floating comparator nodes at their zeroed voltages. 1 GOhm puts
+* their corner near 4 kHz, far below the band, and lets the compare-phase
+* operating point converge where 10 GOhm did not.
+Rhold_a xcomparator.a hold_a_src 1G
 Vhold_a hold_a_src 0 {hold_a}
-Rhold_b xcomparator.b hold_b_src 10G
+Rhold_b xcomparator.b hold_b_src 1G
 Vhold_b hold_b_src 0 {hold_b}
 
 * estimated wire loads between blocks
@@ -68,12 +71,15 @@ echo "operating point in the reset phase"
 op
 let zero_a = v(xcomparator.a)
 let zero_b = v(xcomparator.b)
+set zero_a = "$&zero_a"
+set zero_b = "$&zero_b"
 
 * compare phase with the floating nodes held
 alterparam az = 0
-alterparam hold_a = $&zero_a
-alterparam hold_b = $&zero_b
+alterparam hold_a = $zero_a
+alterparam hold_b = $zero_b
 reset
+
 
 * integrate the output noise over the band
 echo "noise from 1 MHz to 1 GHz"
@@ -87,7 +93,7 @@ set vnoise_uv = "$&vnoise_uv"
 
 * charge gain from a 750 e hit
 echo "transient of a 750 e hit"
-save sf
+save sf xcomparator.a xcomparator.b
 tran 20p 40n 0 50p
 meas tran sf_base find v(sf) at=1.9n
 meas tran sf_peak max v(sf) from=2n to=40n
@@ -95,6 +101,22 @@ let gain_v_per_e = (sf_peak - sf_base) / 750
 let gain_uv_per_e = gain_v_per_e * 1e6
 let enc_e = $vnoise_uv / gain_uv_per_e
 echo "gain_uv_per_e = $&gain_uv_per_e"
-echo "enc_e = $&enc_e"
+set enc_e = "$&enc_e"
+
+* check that the compare-phase operating point keeps both zeros
+op
+let held_a_mv = abs(v(xcomparator.a) - $zero_a) * 1000
+let held_b_mv = abs(v(xcomparator.b) - $zero_b) * 1000
+echo "held_a_mv = $&held_a_mv"
+echo "held_b_mv = $&held_b_mv"
+if held_a_mv gt 5
+  echo "note: the compare-phase operating point left the comparator input off its zero"
+  set enc_e = 1000
+end
+if held_b_mv gt 5
+  echo "note: the compare-phase operating point left stage 2 off its zero"
+  set enc_e = 1000
+end
+echo "enc_e = $enc_e"
 .endc
 .end

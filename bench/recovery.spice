@@ -1,8 +1,4 @@
 Recovery after a large hit
-* The charge gain comes from a lone 1 ke hit; then, after the 600 e switching
-* point is found, crossings 0 to 5 are empty (reset), empty, 20 ke, 1 ke, empty,
-* empty. The Krummenacher return is read over crossings 4 and 5 while the
-* 20 ke pile-up discharges, as electrons per 12.5 ns compare phase.
 
 .param vdd=1.2 vddd=1.2 cd=50f ileak=0 vth=0.08
 .param q1=0 q2=0 q3=0 q4=0 q5=0 q6=0 q7=0 q8=0 q9=0
@@ -30,20 +26,18 @@ let vth_hi = 0.2
 .include bench/vth_search.spice
 
 .control
+* run empty (reset), empty, 20 ke, 1 ke, then empty crossings
 alterparam q2 = 20000
 alterparam q3 = 1000
 reset
 save hit xdut.out
-tran 20p 152n 0 50p
+tran 20p 5u 0 100p
 meas tran d0 find v(hit) at=26n
 meas tran d1 find v(hit) at=51n
 meas tran d2 find v(hit) at=76n
 meas tran d3 find v(hit) at=101n
 meas tran d4 find v(hit) at=126n
 meas tran d5 find v(hit) at=151n
-meas tran out_early find v(xdut.out) at=101n
-meas tran out_late find v(xdut.out) at=149n
-
 * count crossings reported wrongly
 let errors = (d0 gt 0.5) + (d1 gt 0.5) + (d2 lt 0.5) + (d3 lt 0.5) + (d4 gt 0.5) + (d5 gt 0.5)
 if vth_edge gt 0
@@ -51,11 +45,36 @@ if vth_edge gt 0
   let errors = errors + 6
 end
 
-* return slope over 48 ns, scaled to one compare phase
+* Take the largest fall of the CSA output across one compare phase, from
+* 1 ns after clk falls to the next rising clk, over the whole return of the
+* 20 ke pile-up; the return current grows as Ck droops, so the first phases
+* after the hit are not the worst.
 let gain_v_per_e = $gain_lone
-let ramp_e = abs(out_late - out_early) * (12.5 / 48) / gain_v_per_e
+let worst_fall = 0
+let worst_phase = 0
+let phase = 4
+repeat 195
+  let t_start = 25n * phase + 12.45n + 1n
+  let t_end = 25n * (phase + 1)
+  set t_start = "$&t_start"
+  set t_end = "$&t_end"
+  meas tran out_start find v(xdut.out) at=$t_start
+  meas tran out_end find v(xdut.out) at=$t_end
+  let fall = out_start - out_end
+  if fall gt worst_fall
+    let worst_fall = fall
+    let worst_phase = phase
+  end
+  let phase = phase + 1
+end
+let ramp_e = abs(worst_fall) * (12.5 / 11.55) / gain_v_per_e
+if worst_phase gt 197
+  echo "note: the return was still steepening at the end of the run, so its worst phase is not known"
+  let ramp_e = 1000
+end
 let gain_uv_per_e = gain_v_per_e * 1e6
 let vth_mv = vth_found * 1000
+echo "worst_phase = $&worst_phase"
 echo "gain_uv_per_e = $&gain_uv_per_e"
 echo "vth_mv = $&vth_mv"
 echo "errors = $&errors"

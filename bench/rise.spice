@@ -46,11 +46,12 @@ Vvth vth_src 0 0.08
 Rvth vth_src vth 1k
 Xcomparator sf vth az1 az1_n az2 az2_n step step_n decision vbp vbn vdda vddd 0 comparator
 
-* Hold the floating comparator nodes at their zeroed voltages. 10 GOhm does
-* not load them on the time scale of a hit.
-Rhold_a xcomparator.a hold_a_src 10G
+* Hold the floating comparator nodes at their zeroed voltages. 1 GOhm puts
+* their corner near 4 kHz, far below the band, and lets the compare-phase
+* operating point converge where 10 GOhm did not.
+Rhold_a xcomparator.a hold_a_src 1G
 Vhold_a hold_a_src 0 {hold_a}
-Rhold_b xcomparator.b hold_b_src 10G
+Rhold_b xcomparator.b hold_b_src 1G
 Vhold_b hold_b_src 0 {hold_b}
 
 * estimated wire loads between blocks
@@ -67,6 +68,8 @@ echo "operating point in the reset phase"
 op
 let zero_a = v(xcomparator.a)
 let zero_b = v(xcomparator.b)
+set zero_a = "$&zero_a"
+set zero_b = "$&zero_b"
 let out_dc = v(out)
 let in_dc = v(in)
 let cascode_dc = v(xcsa.cascode)
@@ -78,12 +81,16 @@ echo "sf_v = $&sf_dc"
 
 * compare phase with the floating nodes held
 alterparam az = 0
-alterparam hold_a = $&zero_a
-alterparam hold_b = $&zero_b
+alterparam hold_a = $zero_a
+alterparam hold_b = $zero_b
 reset
 echo "transient of a 750 e hit"
-save out sf
+save out sf xcomparator.a xcomparator.b
 tran 20p 40n 0 50p
+meas tran a_start find v(xcomparator.a) at=1.9n
+meas tran b_start find v(xcomparator.b) at=1.9n
+let held_a_mv = abs(a_start - $zero_a) * 1000
+let held_b_mv = abs(b_start - $zero_b) * 1000
 meas tran base find v(out) at=1.9n
 meas tran peak max v(out) from=2n to=40n
 meas tran sf_base find v(sf) at=1.9n
@@ -104,6 +111,16 @@ if t10 gt 0
 end
 let gain_mv_per_ke = (peak - base) * 1e3 / 0.75
 let follower_gain_mv_per_ke = (sf_peak - sf_base) * 1e3 / 0.75
+if held_a_mv gt 5
+  echo "note: the compare-phase operating point left the comparator input off its zero"
+  let rise_ns = 1000
+end
+if held_b_mv gt 5
+  echo "note: the compare-phase operating point left stage 2 off its zero"
+  let rise_ns = 1000
+end
+echo "held_a_mv = $&held_a_mv"
+echo "held_b_mv = $&held_b_mv"
 echo "rise_ns = $&rise_ns"
 echo "gain_mv_per_ke = $&gain_mv_per_ke"
 echo "follower_gain_mv_per_ke = $&follower_gain_mv_per_ke"

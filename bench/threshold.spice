@@ -10,6 +10,7 @@ Threshold at a fixed global vth
 .control
 let q_lo = 100
 let q_hi = 1400
+let q_steps = 9
 .endc
 .include bench/charge_search.spice
 

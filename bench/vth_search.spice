@@ -4,9 +4,8 @@
 .control
 let lo = vth_lo
 let hi = vth_hi
-let step = 0
 alterparam q1 = $&qsearch
-while step lt 9
+repeat 9
   let mid = (lo + hi) / 2
   alterparam vth = $&mid
   reset
@@ -18,7 +17,6 @@ while step lt 9
   else
     let hi = mid
   end
-  let step = step + 1
   destroy
 end
 let vth_found = (lo + hi) / 2

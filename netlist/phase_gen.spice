@@ -5,13 +5,11 @@
 Xclk_b clk_b clk vddd vss sg13g2_inv_1
 Xclk_ff clk_ff clk_b vddd vss sg13g2_inv_1
 
-* Delay the closing of the zero switches with four stacked gates. Each switches
+* Delay the closing of the zero switches with two stacked gates. Each switches
 * its stack-end input, so the clock's rising edge passes slowly and its falling
 * edge fast, which costs far less power than an inverter chain of the same delay.
 Xslow1 slow1 clk_b vss vss vss vddd vss sg13g2_nor4_1
-Xslow2 slow2 vddd vddd vddd slow1 vddd vss sg13g2_nand4_1
-Xslow3 slow3 slow2 vss vss vss vddd vss sg13g2_nor4_1
-Xslow4 az1_n vddd vddd vddd slow3 vddd vss sg13g2_nand4_1
+Xslow2 az1_n vddd vddd vddd slow1 vddd vss sg13g2_nand4_1
 Xaz1 az1 az1_n vddd vss sg13g2_inv_1
 
 * open az2 after az1 through the slow falling edge of a stack
@@ -25,7 +23,5 @@ Xstep step az2 step_n vddd vss sg13g2_nor2_1
 * estimated wire loads
 Xw_clk_b clk_b vss cparasitic c=1f
 Xw_slow1 slow1 vss cparasitic c=0.5f
-Xw_slow2 slow2 vss cparasitic c=0.5f
-Xw_slow3 slow3 vss cparasitic c=0.5f
 
 .ends phase_gen

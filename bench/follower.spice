@@ -1,0 +1,111 @@
+Source follower block bench
+
+.param vdd=1.2 vddd=1.2
+.param az=1 hold_a=0.3 hold_b=0.3 lift=0
+
+* supplies
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+
+* bias, with the CSA baseline taken from vbl
+Xbias vbp vbn vkt vbl vdda 0 bias
+Xw_vbp vbp 0 cparasitic c=3f
+Xw_vbn vbn 0 cparasitic c=2f
+Xw_vkt vkt 0 cparasitic c=1f
+Xw_vbl vbl 0 cparasitic c=1f
+
+* The input sits at vbl, where the Krummenacher pair holds the CSA output, plus
+* a lift for the pile-up range. The CSA output resistance is a few MOhm, so the
+* follower gate is driven through 1 MOhm.
+Vin in_src vbl DC {lift} AC 1
+Rin in_src in 1meg
+Xw_in in 0 cparasitic c=2f
+
+Xfollower in sf vbn vdda 0 follower
+Xw_sf sf 0 cparasitic c=2f
+
+* comparator load, phases static: az = 1 is the reset phase, az = 0 the compare phase
+Vaz1 az1_src 0 {az*vddd}
+Raz1 az1_src az1 1k
+Vaz1n az1n_src 0 {(1-az)*vddd}
+Raz1n az1n_src az1_n 1k
+Vaz2 az2_src 0 {az*vddd}
+Raz2 az2_src az2 1k
+Vaz2n az2n_src 0 {(1-az)*vddd}
+Raz2n az2n_src az2_n 1k
+Vstep step_src 0 {(1-az)*vddd}
+Rstep step_src step 1k
+Vstepn stepn_src 0 {az*vddd}
+Rstepn stepn_src step_n 1k
+Vvth vth_src 0 0.025
+Rvth vth_src vth 1k
+Xcomparator sf vth az1 az1_n az2 az2_n step step_n decision vbp vbn vdda vddd 0 comparator
+
+* Hold the floating comparator nodes at their zeroed voltages in the compare
+* phase. 1 GOhm puts their corner far below the follower's band.
+Rhold_a xcomparator.a hold_a_src 1G
+Vhold_a hold_a_src 0 {hold_a}
+Rhold_b xcomparator.b hold_b_src 1G
+Vhold_b hold_b_src 0 {hold_b}
+
+.control
+set num_threads=1
+
+* operating point at the baseline, reset phase
+echo "operating point at the baseline"
+op
+let in_v = v(in)
+let sf_v = v(sf)
+let sink_vds_v = v(sf)
+let gate_source_v = v(in) - v(sf)
+let zero_a = v(xcomparator.a)
+let zero_b = v(xcomparator.b)
+set in_v = "$&in_v"
+set sf_v = "$&sf_v"
+set sink_vds_v = "$&sink_vds_v"
+set gate_source_v = "$&gate_source_v"
+set zero_a = "$&zero_a"
+set zero_b = "$&zero_b"
+destroy all
+
+* small-signal gain and band in the compare phase
+alterparam az = 0
+alterparam hold_a = $zero_a
+alterparam hold_b = $zero_b
+reset
+echo "gain and band in the compare phase"
+ac dec 20 10k 10g
+let gain_db = db(v(sf) / v(in))
+let gain = mag(v(sf)[20] / v(in)[20])
+let gain_freq = real(frequency[20])
+set gain_freq = "$&gain_freq"
+let gain_3db = db(gain) - 3
+meas ac f3db when gain_db=$&gain_3db fall=1
+let tau_ns = 1e9 / (2 * pi * f3db)
+set gain = "$&gain"
+set tau_ns = "$&tau_ns"
+destroy all
+
+* DC gain at the top of the pile-up range, 0.35 V above the baseline
+echo "gain at the top of the output range"
+alterparam az = 1
+alterparam lift = 0.35
+reset
+dc vin 0.34 0.36 0.01
+let gain_top = (v(sf)[2] - v(sf)[0]) / (v(in)[2] - v(in)[0])
+let sf_top_v = v(sf)[1]
+set gain_top = "$&gain_top"
+set sf_top_v = "$&sf_top_v"
+destroy all
+
+echo "gain frequency = $gain_freq Hz"
+echo "in_v = $in_v"
+echo "sf_v = $sf_v"
+echo "sink_vds_v = $sink_vds_v"
+echo "gate_source_v = $gate_source_v"
+echo "gain = $gain"
+echo "tau_ns = $tau_ns"
+echo "gain_top = $gain_top"
+echo "sf_top_v = $sf_top_v"
+.endc
+.end
