@@ -1,7 +1,4 @@
 Bias reference block bench
-* The reference alone, its outputs loaded by replicas of the devices that they
-* drive: the tail current I_K in the ten-unit tail stack, the CSA load gate, the
-* follower sink and the comparator loads, each at a typical drain voltage.
 
 .param vdd=1.2 vddd=1.2
 

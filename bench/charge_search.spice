@@ -1,7 +1,6 @@
 * Switching charge search
-* Bisects the charge in crossing 1 at the present vth over q_steps halvings of
-* the bracket q_lo to q_hi; leaves q_found in electrons, and q_edge = 1 when
-* the search ran into a bracket end.
+* Takes q_lo, q_hi and q_steps, and leaves q_found in electrons, with q_edge = 1
+* when the search ran into a bracket end.
 .control
 let lo = q_lo
 let hi = q_hi

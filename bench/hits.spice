@@ -1,6 +1,4 @@
 Hits in adjacent crossings
-* The 600 e switching point is found at the corner first; then crossings 0 to 5
-* are empty (reset), empty, 1 ke, 1 ke, empty, empty.
 
 .param vdd=1.2 vddd=1.2 cd=50f ileak=0 vth=0.08
 .param q1=0 q2=0 q3=0 q4=0 q5=0 q6=0 q7=0 q8=0 q9=0
@@ -15,6 +13,7 @@ let vth_hi = 0.2
 .include bench/vth_search.spice
 
 .control
+* run empty (reset), empty, 1 ke, 1 ke, then empty crossings
 alterparam q2 = 1000
 alterparam q3 = 1000
 reset

@@ -1,9 +1,6 @@
 Amplifier loop stability
-* Loop gains from Tian's probe (M. Tian et al., "Striving for small-signal
-* stability", IEEE Circuits and Devices Magazine, 2001): one AC voltage and one
-* AC current injection at the same break, combined by Middlebrook's double
-* injection formula. Vamp breaks the amplifier loop at the CSA output and Vcomp
-* breaks the compensation loop between the slow mirror and the input.
+* Tian's probe: M. Tian et al., "Striving for small-signal stability", IEEE
+* Circuits and Devices Magazine, 2001.
 
 .param cd=50f ileak=0
 .param az=1 hold_a=0.3 hold_b=0.3

@@ -1,9 +1,5 @@
 Equivalent noise charge
-
-* ngspice devices are silent in transient, so the ENC is an estimate from the
-* .noise spectrum and the charge gain of a transient hit. Both are taken with
-* the comparator in its compare state, which loads the follower less than the
-* reset state and so does not filter the noise.
+* ngspice devices are silent in transient, so the ENC is an estimate from .noise.
 
 .param cd=50f ileak=0
 .param qe=1.602176634e-19 qhit=750 thit=0.5n
@@ -74,12 +70,12 @@ let zero_b = v(xcomparator.b)
 set zero_a = "$&zero_a"
 set zero_b = "$&zero_b"
 
-* compare phase with the floating nodes held
+* Take the noise and the gain in the compare phase. In reset, Cc ends in the
+* self-biased first stage and filters the follower's noise, but not the gain.
 alterparam az = 0
 alterparam hold_a = $zero_a
 alterparam hold_b = $zero_b
 reset
-
 
 * integrate the output noise over the band
 echo "noise from 1 MHz to 1 GHz"

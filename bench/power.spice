@@ -1,7 +1,4 @@
 Channel power at 40 MHz
-* Ten crossings with 1 ke hits in crossings 3 and 6; the supply currents of
-* vdda and vddd are averaged over crossings 1 to 9. The clock, reset and vth
-* sources are bench sources and are not counted.
 
 .param vdd=1.2 vddd=1.2 cd=50f ileak=0 vth=0.025
 .param q1=0 q2=0 q3=1000 q4=0 q5=0 q6=1000 q7=0 q8=0 q9=0
@@ -9,6 +6,7 @@ Channel power at 40 MHz
 .include bench/channel_fixture.spice
 
 .control
+* average vdda and vddd over crossings 1 to 9, with 1 ke hits in 3 and 6
 save hit vdda#branch vddd#branch vdda vddd
 tran 20p 250n 0 50p
 meas tran ia avg vdda#branch from=25n to=250n

@@ -12,7 +12,7 @@ reset
 save xdut.out
 tran 20p 52n 0 50p
 meas tran base find v(xdut.out) at=38.5n
-meas tran peak max v(xdut.out) from=39n to=51n
+meas tran peak max v(xdut.out) from=39n to=49.5n
 let gain_lone = (peak - base) / 1000
 
 * keep the gain in a variable, since destroy removes this plot's vectors

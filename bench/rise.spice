@@ -1,6 +1,4 @@
 Amplifier rise time
-* 750 e at Cd 50 fF with the comparator held in its compare state; the 10 to
-* 90 % rise is read at the CSA output.
 
 .param cd=50f ileak=0
 .param qe=1.602176634e-19 qhit=750 thit=0.5n

@@ -1,6 +1,6 @@
 * Threshold voltage search
-* Bisects vth until a charge of qsearch electrons in crossing 1 just trips the
-* channel; leaves vth_found, and vth_edge = 1 when the search ran into a bracket end.
+* Takes qsearch, vth_lo and vth_hi, and leaves vth_found, with vth_edge = 1 when
+* the search ran into a bracket end.
 .control
 let lo = vth_lo
 let hi = vth_hi

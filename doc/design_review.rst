@@ -27,31 +27,33 @@ First review
      - high
      - Non-inverting path: stage 2 rises on a hit, and a kit ``and2`` with
        ``az2_n`` gates it and holds D low in reset without crowbar current.
-     - Covered: ``comparator`` bench (``hit_ok``, ``empty_ok``, ``first_ok``),
-       ``hits`` and ``recovery`` rows.
+     - Covered: ``comparator`` bench (``pattern_errors`` over the first
+       crossing after reset, an empty crossing and a 1 ke crossing), ``hits``
+       and ``recovery`` rows.
    * - 2
      - High-gain stages saturate on the wrong side of the threshold step and
        recover too late for the clock edge.
      - high
      - Stages of moderate gain (about 10) with time constants near 1 ns; the
        ``and2`` and the flip-flop give the final gain.
-     - Covered: ``comparator`` bench (``decision_ns``, ``setup_slack_ns``) and
-       the ``hits`` row at every corner.
+     - Covered: ``comparator`` bench (``decision_ns``, ``setup_margin_ns``)
+       and the ``adjacent_hits`` row at every corner.
    * - 3
      - A falling return ramp, a negative threshold shift or a negative model
        disagreement fails a lone maximum.
      - high
      - ``ramp_e``, ``shift_e`` and ``agreement_e`` are printed as magnitudes.
      - Covered: ``recovery`` and ``leakage`` benches. ``model`` later, with the
-       Python model.
+       Python model and its tests.
    * - 4
      - A strong-inversion reference gives a 3.2 nA tail and a 138 e return
        ramp at ff_hot.
      - medium
      - Reference core in weak inversion over rppd, so the tail scales as T/R.
-     - Covered: ``bias`` bench (``tail_na``) and the ``return_ramp`` row at
-       every corner. The ff, 60 C, 1.08 V crossing run comes with the corner
-       work.
+     - Covered: ``bias`` bench (``i_kt_na``) and the ``return_ramp`` row at
+       every corner, which takes the steepest compare phase over the whole
+       return of a 20 ke pile-up. The ff, 60 C, 1.08 V crossing run comes
+       with the corner work.
    * - 5
      - The auto-zero's two samples double the white noise at the decision, so
        the occupancy at 600 e is near 3e-6.
@@ -73,8 +75,8 @@ First review
      - Systematic offset absorbed by the global ``vth``, kept small with a
        CMOS switch and half-size dummies; hits arrive 1.5 ns into the compare
        phase.
-     - Covered: ``comparator`` bench (``offset_mv``). ``model_agreement``
-       later.
+     - Covered: ``comparator`` bench (``offset_mv``, ``offset_e``,
+       ``vth_600_mv``). ``model_agreement`` later.
    * - 8
      - The Cth plate's step kicks the follower output near the 10 % level of
        a 750 e signal.
@@ -87,8 +89,10 @@ First review
        ss_cold.
      - medium
      - Long-channel follower and CMOS switches with complementary phases.
-     - Covered: ``follower`` bench (``source_v``, ``sink_vds_v``, ``gain``)
-       and ``comparator`` bench (``switch_kohm``).
+     - Covered: ``follower`` bench (``sf_v``, ``sink_vds_v``, ``gain``) and
+       ``comparator`` bench (``r_az1_kohm``, ``r_az2_kohm``). At ss_cold the
+       ``az2`` switch measures 283 kOhm against the 50 kOhm budget, which is
+       open in the corner work.
    * - 10
      - Counted from the start of the supply ramp, the settling uses the whole
        2 us.
@@ -104,12 +108,14 @@ First review
    * - 12
      - Bisection benches on extracted netlists approach the CI time target.
      - medium
-     - Brackets bounded near the expected switching point, nine samples each.
+     - Brackets bounded near the expected switching point, nine to twelve
+       samples each.
      - Later: wall times read from the sign-off logs once the core is drawn.
    * - 13
      - Delay cells and the flip-flop clock switch about 140 fF at 40 MHz.
      - low
-     - Minimum inverters for the short delays, no delay cells.
+     - No delay cells. The closing delay comes from two stacked kit gates,
+       whose slow edge runs one way only.
      - Covered: ``power`` bench prints ``vdda`` and ``vddd`` power apart.
 
 Second review
@@ -146,7 +152,9 @@ Second review
      - high
      - ``startup`` times the currents that the outputs set against the live
        operating point and fails when they never get there.
-     - Covered: ``bias_startup`` row and the planted start-up fault.
+     - Covered: ``bias_startup`` row, the project's ``bias_live_after_ramp``
+       row on the core current at the end of the ramp, and the planted
+       start-up fault.
    * - 4
      - ENC read with the comparator in reset is filtered by Cc into the
        self-biased first stage, about 20 % low.
@@ -154,4 +162,6 @@ Second review
      - ``noise`` holds the comparator in its compare state, its floating
        inputs held through a bench resistance too large to matter above
        1 MHz, for both the noise and the charge gain.
-     - Covered: ``enc`` row.
+     - Covered: ``enc`` and ``rise_time`` rows. Both benches print how far
+       the held nodes sit from their zeros (``held_a_mv``, ``held_b_mv``) and
+       fail their figure beyond 5 mV.

@@ -3,13 +3,13 @@
 
 * input coupling and threshold step
 XCc a in cap_cmim w=5.11u l=5.11u ; 40 fF, top plate on the floating node
-XCth a plate cap_cmim w=1.58u l=1.58u ; 4 fF, 600 e at a vth near 77 mV
+XCth a plate cap_cmim w=1.58u l=1.58u ; 4 fF, a tenth of Cc, so the step at a is a tenth of vth
 XSth_n plate step_n vth vss sg13_lv_nmos w=0.3u l=0.13u ; vth is near ground, so the NMOS carries it
 XSth_p plate step vth vdda sg13_lv_pmos w=0.3u l=0.13u ; covers a trimmed vth well above ground
 XSgnd plate step vss vss sg13_lv_nmos w=0.3u l=0.13u ; a PMOS would pass nothing at vss
 
 * stage 1, common source
-XM1 out1 a vss vss sg13_lv_nmos w=2u l=0.3u ; zero point 0.32 V at tt, 0.41 V at ss_cold
+XM1 out1 a vss vss sg13_lv_nmos w=2u l=0.3u ; zero point 0.31 V at tt, 0.39 V at ss_cold
 XM1d out1 out1 vss vss sg13_lv_nmos w=0.15u l=1u ; weak diode sets the gain near 10 and clamps the wrong side
 XL1 out1 vbp vdda vdda sg13_lv_pmos w=8u l=2u ng=2 ; 2 uA from vbp
 

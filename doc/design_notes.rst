@@ -1,0 +1,133 @@
+Design notes
+============
+
+Each design failure met while the channel was brought up is kept here with
+its cause and its fix. Figures come from the schematic, run one bench at a
+time with ``signoff sim signoff/pixel.toml BENCH --corner CORNER``, unless a
+note says otherwise.
+
+Comparator
+----------
+
+Stage 2 zero against the gate trip point
+   The first stage 2 was an NMOS common-source stage with a PMOS current
+   load from ``vbp``. Its zero sat at 0.41 V at tt while the kit ``and2``
+   trips at 0.61 V, and the two moved apart over the corners (zero 0.52 to
+   0.60 V against a trip of 0.54 V at ss_cold, 0.30 to 0.43 V against 0.67 V
+   at ff_hot). The ``vth`` search of the ``hits`` bench then ran into its
+   bracket. Stage 2 is now a self-biased inverter (NMOS w=0.15u l=1u, PMOS
+   w=0.45u l=1u) whose zero is its own trip point, which follows the
+   ``and2`` trip over the corners.
+
+Closing delay and logic power
+   Four stacked kit gates delayed the closing of the zero switches by
+   0.74 ns and the phase generator alone drew 7.2 uW from ``vddd``, which
+   put the channel at 25.47 uW (``power``, tt). Two stacked gates close
+   ``az1`` 0.43 ns after ``clk`` rises, still well after the flip-flop edge
+   (0.08 ns), and ``decision`` falls 0.63 ns after ``clk``. The channel draws
+   23.96 uW.
+
+Krummenacher feedback
+---------------------
+
+Return current after a large hit
+   After a 20 ke hit the 1 ke hit of the next crossing was missed and the
+   return ramp read 361 e (``recovery``, tt). The 0.3 V step at ``out``
+   drove charge through the gate of ``XMsense`` into the pair's own well,
+   which lifted the tail node by 0.1 V. ``XMreturn`` then carried up to
+   25 nA into ``in`` for about 100 ns, ten times the tail current. The pair
+   now uses w=0.5u l=1u devices and the tail node is held by 96 fF to
+   ``vdda``. The 1 ke hit is reported and the tail stays within 10 mV.
+
+Return ramp read too early
+   The first ``recovery`` bench read the slope over the two crossings after
+   the 1 ke hit and printed 29 e. The return current grows as ``Ck`` droops,
+   so the steepest compare phase comes about 3.3 us after the hit, near the
+   end of the pile-up's return. The bench now runs 5 us and takes the
+   largest fall over every compare phase, and fails when the steepest phase
+   is the last one.
+
+Charge gain read across a clock edge
+   ``recovery`` converts the ramp to electrons with the gain of a lone 1 ke
+   hit. Its peak search ran past the rising ``clk`` at 50 ns, where the
+   closing zero switches kick the follower and, through it, the CSA output.
+   It read 18.1 uV/e instead of 16.6 uV/e and understated the ramp by 9 %.
+   The search now ends at 49.5 ns. The ramp is 82.2 e at tt, 76.2 e at
+   ss_cold and 110.6 e at ff_hot.
+
+Slow mirror out of saturation
+   With w=1u l=10u the mirror diode carried 1.2 nA at a VGS of 54 mV at
+   60 C, about 2 UT, so the mirror gave more than the diode's current. It is
+   now w=0.3u l=20u, with a VGS near 0.1 V. This costs about 5 e of ENC at
+   tt (78.9 e before, 83.9 e after, ``noise``).
+
+Bias
+----
+
+Core current
+   The first core resistor (rppd, b=12) gave a 0.68 uA core and an 11.7 nA
+   tail. With b=30 the core runs at 0.25 uA.
+
+Start-up time
+   The first reference filtered ``vbp`` and ``vbn`` through 2 MOhm and
+   150 fF and held ``vkt`` with 150 fF to ``vdda`` at 2.3 nA. Its currents
+   took more than 20 us to come within 2 % (``startup`` printed 1000 us).
+   The outputs are now the diode gates themselves with hold capacitors, and
+   the tail reference is one unit of the tail's ten-unit stack at ten times
+   its current, which keeps ``vkt`` fast. A filter resistor would have
+   added as much noise as the diode it filters.
+
+Start-up kick that stopped itself
+   ``XMs3`` first kicked current from the PMOS diode into the NMOS diode.
+   That raised ``vbn`` before the PMOS side conducted, so ``XMs2`` pulled
+   ``s`` low and throttled the kick with the core still at 10 nA when the
+   ramp ended. ``XMs3`` now sinks to ``vss``, so ``s`` falls only once
+   current flows in the core. The currents settle 1.19 us after the end of
+   the ramp at tt, 1.51 us at ss_cold and 0.79 us at ff_hot.
+
+Tail current
+   The first ten-unit tail reference gave 4.56 nA, because the reference
+   NMOS was twice too wide for its length. With w=0.3u l=19u the tail is
+   2.40 nA at tt, 1.83 nA at ss_cold.
+
+Benches
+-------
+
+Vectors lost to ``destroy``
+   ``recovery`` computed the return ramp from a gain that ``destroy`` had
+   removed with its plot. Figures that outlive an analysis are now kept in
+   ngspice variables.
+
+Fixed threshold too high
+   With ``vth`` at 80 mV the ``power`` bench saw none of its two hits. The
+   fixed ``vth`` of ``power``, ``threshold`` and ``leakage`` is now 25 mV,
+   near the 26.4 mV that the ``hits`` search finds for 600 e at tt.
+
+Search that never ended
+   The ``leakage`` bench measured an operating point before its bisection,
+   which left the bisection's vectors in the operating-point plot. The
+   ``while`` loop then tested an invalid vector and ran for ever. Every
+   search is now a ``repeat`` loop with a fixed count, and a bench returns
+   to the constant plot before a search.
+
+Compare-phase operating point
+   After the mirror change the compare-phase operating point of ``rise``
+   and ``noise`` no longer converged with 10 GOhm holds. ngspice fell back
+   to a transient operating point with the CSA at the rail, and ``noise``
+   printed a false 28.9 e. The holds are now 1 GOhm, whose corner near
+   4 kHz is far below the band, and both benches print how far the held
+   nodes sit from their zeros and fail their figure beyond 5 mV.
+
+Open at the corners
+-------------------
+
+These were seen in single-bench runs and are left for the corner work.
+
+* The ``az2`` switch measures 283 kOhm at its zero point at ss_cold
+  (``comparator``), against a budget of 50 kOhm. Stage 2's zero at 0.50 V
+  leaves both switch devices near their threshold on 1.08 V.
+* ``vbl`` rises from 0.54 V at tt to 0.70 V at ss_cold (``bias``), which
+  lifts the CSA baseline and takes range from the pile-up.
+* The compensation loop's gain at the lowest frequency is 70 at ss_cold
+  with Cd 0 (``loop``), not near one, and its margin at Cd 50 fF is 59.6
+  degrees against the 55 degree limit.
