@@ -93,6 +93,7 @@ let h2 = 0
 let h3 = 0
 let r_az1_kohm = 1000
 let r_az2_kohm = 1000
+let zero_memory_mv = 1000
 let offset_v = 0
 let offset_edge = 0
 
@@ -205,13 +206,19 @@ alterparam vth = $&vth_600
 alterparam q = 1000
 alterparam thit = 64n
 reset
-save hit out clk_ff az2_n
+save hit out clk_ff az2_n xcomp.b
 tran 20p 102n 0 50p
 meas tran h0 find v(hit) at=26n
 meas tran h1 find v(hit) at=51n
 meas tran h2 find v(hit) at=76n
 meas tran h3 find v(hit) at=101n
 let pattern_errors = (h0 gt 0.5) + (h1 gt 0.5) + (h2 lt 0.5) + (h3 gt 0.5)
+
+* Compare the stage 2 zero stored after the 1000 e crossing with the one
+* stored after the empty crossing before it, just before az2 opens.
+meas tran zero_empty find v(xcomp.b) at=62.4n
+meas tran zero_after_hit find v(xcomp.b) at=87.4n
+let zero_memory_mv = abs(zero_after_hit - zero_empty) * 1000
 
 * Time the 1000 e decision. The compare phase ends when az2_n falls and the and2
 * pulls out low, so the rising crossing is searched only up to there.
@@ -251,5 +258,6 @@ echo "setup_margin_ns = $&setup_margin_ns"
 echo "pattern_errors = $&pattern_errors"
 echo "r_az1_kohm = $&r_az1_kohm"
 echo "r_az2_kohm = $&r_az2_kohm"
+echo "zero_memory_mv = $&zero_memory_mv"
 .endc
 .end

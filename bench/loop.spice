@@ -44,12 +44,12 @@ Vvth vth_src 0 0.08
 Rvth vth_src vth 1k
 Xcomparator sf vth az1 az1_n az2 az2_n step step_n decision vbp vbn vdda vddd 0 comparator
 
-* Hold the floating comparator nodes at their zeroed voltages. With 10 GOhm
-* the compare-phase operating point fell back to a transient one that left
-* stage 2 off its zero, so 1 GOhm is used; both loops lie far above its corner.
-Rhold_a xcomparator.a hold_a_src 1G
+* Hold the floating comparator nodes at their zeroed voltages. With 1 GOhm the
+* compare-phase operating point at ss_cold with 0.5 nA leakage fell back to a
+* transient one, so 100 MOhm is used. The comparator lies outside both loops.
+Rhold_a xcomparator.a hold_a_src 100meg
 Vhold_a hold_a_src 0 {hold_a}
-Rhold_b xcomparator.b hold_b_src 1G
+Rhold_b xcomparator.b hold_b_src 100meg
 Vhold_b hold_b_src 0 {hold_b}
 
 * estimated wire loads between blocks
@@ -101,7 +101,9 @@ repeat 2
   op
   let held = abs(v(xcomparator.a) - zero_a)
   if held gt 5m
-    echo "note: the operating point left the comparator input off its zero"
+    echo "note: the operating point left the comparator input off its zero, so no margin is judged"
+    let pm_amplifier_deg = -1000
+    let pm_compensation_deg = -1000
   end
   if leak eq 0
     let out_dc_v = v(out)

@@ -27,6 +27,24 @@ Closing delay and logic power
    (0.08 ns), and ``decision`` falls 0.63 ns after ``clk``. The channel draws
    23.96 uW.
 
+Stage 2 zero switch at ss_cold
+   With w=0.3u devices the ``az2`` switch measures 283 kOhm at its zero
+   point at ss_cold (``comparator``), against the 50 kOhm of the ss_cold
+   headroom budget. Stage 2's zero sits near 0.50 V on 1.08 V, where both
+   devices are close to their threshold. A 1.3u NMOS with a 2u PMOS brought
+   it to 35 kOhm, but the threshold dispersion rose from 52.6 e to 79.2 e
+   rms (``threshold``, tt) and the and2 and the phase generator drew 2.3 uW
+   more, which put the channel at 26.25 uW. Skewing the stage 2 inverter to
+   win the power back raised the dispersion to 88.3 e.
+
+   The budget assumed that the switch alone sets the time constant. The
+   inverter's own gain A divides it, so the zero settles with R C / (A + 1),
+   about 0.6 ns for 283 kOhm and 22 fF. The ``comparator`` bench now prints
+   how far the stored zero moves after a 1 ke crossing (``zero_memory_mv``),
+   0.25 mV at ss_cold, which is about 2 e at the comparator input. The
+   switch stays at w=0.3u, and the budget figure stays open with this
+   reason on the pending list.
+
 Krummenacher feedback
 ---------------------
 
@@ -85,6 +103,16 @@ Start-up kick that stopped itself
    current flows in the core. The currents settle 1.19 us after the end of
    the ramp at tt, 1.51 us at ss_cold and 0.79 us at ff_hot.
 
+CSA baseline over the corners
+   The first baseline reference stacked the follower replica on a second
+   NMOS diode. It put ``vbl`` at 0.54 V at tt and 0.70 V at ss_cold
+   (``bias``), and a 20 ke pile-up took the CSA output to 0.98 V on the
+   1.08 V supply. The second diode is now an rhigh resistor that carries
+   half the core current, whose drop rises with temperature as the
+   follower's VGS falls. ``vbl`` is 0.503, 0.551 and 0.451 V at tt, ss_cold
+   and ff_hot, and the follower output is 0.199, 0.185 and 0.197 V
+   (``follower``).
+
 Tail current
    The first ten-unit tail reference gave 4.56 nA, because the reference
    NMOS was twice too wide for its length. With w=0.3u l=19u the tail is
@@ -118,16 +146,13 @@ Compare-phase operating point
    4 kHz is far below the band, and both benches print how far the held
    nodes sit from their zeros and fail their figure beyond 5 mV.
 
-Open at the corners
--------------------
-
-These were seen in single-bench runs and are left for the corner work.
-
-* The ``az2`` switch measures 283 kOhm at its zero point at ss_cold
-  (``comparator``), against a budget of 50 kOhm. Stage 2's zero at 0.50 V
-  leaves both switch devices near their threshold on 1.08 V.
-* ``vbl`` rises from 0.54 V at tt to 0.70 V at ss_cold (``bias``), which
-  lifts the CSA baseline and takes range from the pile-up.
-* The compensation loop's gain at the lowest frequency is 70 at ss_cold
-  with Cd 0 (``loop``), not near one, and its margin at Cd 50 fF is 59.6
-  degrees against the 55 degree limit.
+Loop gain at a fallback operating point
+   At ss_cold with 0.5 nA leakage the compare-phase operating point of
+   ``loop`` did not converge with 1 GOhm holds. ngspice fell back to a
+   transient operating point off the comparator's zero, and the bench
+   printed a compensation-loop gain of 70 at 1 Hz and a margin of 59.6
+   degrees, with only a note. The holds of ``loop`` are now 100 MOhm, which
+   converges at every corner (149 degrees at ss_cold), and the bench fails
+   both margins when the held node leaves its zero by more than 5 mV. The
+   comparator lies outside both loops, so the lower hold resistance does
+   not touch them.

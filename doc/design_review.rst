@@ -90,9 +90,10 @@ First review
      - medium
      - Long-channel follower and CMOS switches with complementary phases.
      - Covered: ``follower`` bench (``sf_v``, ``sink_vds_v``, ``gain``) and
-       ``comparator`` bench (``r_az1_kohm``, ``r_az2_kohm``). At ss_cold the
-       ``az2`` switch measures 283 kOhm against the 50 kOhm budget, which is
-       open in the corner work.
+       ``comparator`` bench (``r_az1_kohm``, ``r_az2_kohm``,
+       ``zero_memory_mv``). At ss_cold ``az2`` measures 283 kOhm, over the
+       50 kOhm budget, but its stored zero moves only 0.25 mV after a 1 ke
+       crossing, because the inverter's gain divides the time constant.
    * - 10
      - Counted from the start of the supply ramp, the settling uses the whole
        2 us.

@@ -20,10 +20,12 @@ XCbn vbn vss cap_cmim w=6u l=6u ; 55 fF
 XMkn vkt vbn vss vss sg13_lv_nmos w=0.3u l=19u ; W/L of XMn1 over 32, about 23 nA
 XMkt vkt vkt vdda vdda sg13_lv_pmos w=1u l=1u ; tail unit, so I_K is a tenth of this
 
-* CSA baseline, one follower VGS above a second NMOS diode
-XMlp vbl vbp vdda vdda sg13_lv_pmos w=1u l=10u ; about 0.05 uA from the core gate
-XMl1 vbl vbl l1 vss sg13_lv_nmos w=0.3u l=2u ; follower replica at about a fifth of its current density
-XMl2 l1 l1 vss vss sg13_lv_nmos w=0.3u l=10u ; 0.28 V, sets the follower output level
+* CSA baseline, one follower VGS above a PTAT drop
+* The core current is n*UT*ln(8)/R, so its drop on a second resistor rises
+* with temperature and offsets the rise of the follower VGS at cold.
+XMlp vbl vbp vdda vdda sg13_lv_pmos w=0.5u l=2u ; half the core current
+XMl1 vbl vbl l1 vss sg13_lv_nmos w=0.75u l=2u ; follower replica at a third of its current density
+XRl l1 vss vss rhigh w=0.5u l=20u b=25 ; about 1.4 MOhm, 0.18 V at tt
 XCbl vbl vss cap_cmim w=5u l=5u ; 37 fF, holds the reference gate of the feedback pair
 
 * start-up
