@@ -20,17 +20,17 @@ Every figure below comes from the schematic, with junction areas and estimated w
 |---|---|---|---|
 | 1 ke hits in adjacent crossings, empty crossings silent, 600 e threshold | 0 errors | 0 errors | `hits` |
 | 1 ke hit in the crossing after a 20 ke hit | 0 errors | 0 errors | `recovery` |
-| Krummenacher return ramp, steepest compare phase | 130 e | 82.2 e | `recovery` |
-| Rise time, 10 to 90 %, 750 e | 10 ns | 5.15 ns | `rise` |
-| ENC, 1 MHz to 1 GHz at the follower output | 120 e rms (stretch 90) | 83.9 e rms | `noise` |
-| Phase margin of the amplifier loop, Cd 0 to 100 fF | 55 deg | 63.9 deg | `loop` |
+| Krummenacher return ramp, steepest compare phase | 130 e | 81.4 e | `recovery` |
+| Rise time, 10 to 90 %, 750 e | 10 ns | 5.26 ns | `rise` |
+| ENC, 1 MHz to 1 GHz at the follower output | 120 e rms (stretch 90) | 83.1 e rms | `noise` |
+| Phase margin of the amplifier loop, Cd 0 to 100 fF | 55 deg | 64.4 deg | `loop` |
 | Phase margin of the compensation loop, Cd 0 to 100 fF | 55 deg | 165.7 deg | `loop` |
-| Threshold dispersion, 30 mismatch samples | 90 e rms (stretch 50) | 52.6 e rms | `threshold` |
-| Threshold shift with 0.5 nA leakage at 60 C | 100 e | 1.9 e | `leakage` |
-| Power at 40 MHz | 25 uW | 23.96 uW | `power` |
-| Bias settled after the end of a 1 us supply ramp | 2 us | 1.19 us | `startup` |
+| Threshold dispersion, 30 mismatch samples | 90 e rms (stretch 50) | 62.1 e rms | `threshold` |
+| Threshold shift with 0.5 nA leakage at 60 C | 100 e | 2.2 e | `leakage` |
+| Power at 40 MHz | 25 uW | 24.04 uW | `power` |
+| Bias settled after the end of a 1 us supply ramp | 2 us | 1.17 us | `startup` |
 
-The block benches give these figures at tt.
+At tt the `hits` bench finds the 600 e switching point at a `vth` of 26.0 mV. The block benches give these figures at tt.
 
 | Block | Figure | Value |
 |---|---|---|
@@ -39,11 +39,13 @@ The block benches give these figures at tt.
 | comparator | decision time, 1 ke at a 600 e threshold | 6.82 ns after the hit starts |
 | comparator | margin to the flip-flop edge | 4.27 ns |
 | comparator | `az1` and `az2` switch resistance at the zero point | 5.4 kOhm, 19.0 kOhm |
+| comparator | stage 2 zero moved by a 1 ke crossing | 0.02 mV |
 | bias | Krummenacher tail current | 2.40 nA |
 | bias | core current, `vbp` and `vbn` branches | 0.249 uA, 0.309 uA |
-| follower | gain, output level, time constant | 0.849, 0.233 V, 2.29 ns |
+| bias | CSA baseline `vbl` | 0.503 V |
+| follower | gain, output level, time constant | 0.847, 0.199 V, 2.32 ns |
 
-The slow and fast corners, the layout, the Python model, the logic and its flow are not done yet. Every row that is missed or not built is listed in `signoff/pending`, and `doc/design_notes.rst` keeps the design failures met so far.
+The slow and fast corners are run by `make check`, which leaves every row's figures at each corner in `build/signoff/pixel/spec/table.md`. The layout, the Python model, the logic and its flow are not built yet. Every row that is missed or not built is listed in `signoff/pending`, and `doc/design_notes.rst` keeps the design failures met so far.
 
 ## Ports
 
