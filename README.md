@@ -45,7 +45,20 @@ At tt the `hits` bench finds the 600 e switching point at a `vth` of 26.0 mV. Th
 | bias | CSA baseline `vbl` | 0.503 V |
 | follower | gain, output level, time constant | 0.847, 0.199 V, 2.32 ns |
 
-The slow and fast corners are run by `make check`, which leaves every row's figures at each corner in `build/signoff/pixel/spec/table.md`. The layout, the Python model, the logic and its flow are not built yet. Every row that is missed or not built is listed in `signoff/pending`, and `doc/design_notes.rst` keeps the design failures met so far.
+`make check` runs the rows over the three corners (tt 1.2 V 27 C, ss_cold 1.08 V -30 C, ff_hot 1.32 V 60 C) and leaves each row's worst figure in `build/signoff/pixel/spec/table.md`. The worst figures of its run on this revision, from the schematic, are below. Rows that hold at tt alone are in the table above.
+
+| Row | Limit | Worst figure | Corner |
+|---|---|---|---|
+| 1 ke hits in adjacent crossings | 0 errors | 0 errors | every corner |
+| Krummenacher return ramp | 130 e | 109.1 e | ff_hot |
+| Rise time | 10 ns | 6.26 ns | ss_cold |
+| ENC | 120 e rms (stretch 90) | 90.7 e rms | ff_hot |
+| Phase margin of the amplifier loop | 55 deg | 63.7 deg | ff_hot, Cd 0 |
+| Phase margin of the compensation loop | 55 deg | 164.8 deg | ss_cold, Cd 100 fF |
+| Threshold shift with 0.5 nA leakage at 60 C | 100 e | 3.5 e | ss_cold |
+| Bias settled after the supply ramp | 2 us | 1.59 us | ss_cold |
+
+The layout, the Python model, the logic and its flow are not built yet. Every row that is missed or not built is listed in `signoff/pending`, and `doc/design_notes.rst` keeps the design failures met so far.
 
 ## Ports
 
