@@ -1,7 +1,7 @@
 Source follower block bench
 
 .param vdd=1.2 vddd=1.2
-.param az=1 hold_a=0.3 hold_b=0.3 lift=0
+.param az=1 hold_a=0.3 hold_b=0.3 rhold=1G lift=0
 
 * supplies
 Vdda vdda 0 {vdd}
@@ -24,29 +24,8 @@ Xw_in in 0 cparasitic c=2f
 Xfollower in sf vbn vdda 0 follower
 Xw_sf sf 0 cparasitic c=2f
 
-* comparator load, phases static: az = 1 is the reset phase, az = 0 the compare phase
-Vaz1 az1_src 0 {az*vddd}
-Raz1 az1_src az1 1k
-Vaz1n az1n_src 0 {(1-az)*vddd}
-Raz1n az1n_src az1_n 1k
-Vaz2 az2_src 0 {az*vddd}
-Raz2 az2_src az2 1k
-Vaz2n az2n_src 0 {(1-az)*vddd}
-Raz2n az2n_src az2_n 1k
-Vstep step_src 0 {(1-az)*vddd}
-Rstep step_src step 1k
-Vstepn stepn_src 0 {az*vddd}
-Rstepn stepn_src step_n 1k
-Vvth vth_src 0 0.025
-Rvth vth_src vth 1k
-Xcomparator sf vth az1 az1_n az2 az2_n step step_n decision vbp vbn vdda vddd 0 comparator
-
-* Hold the floating comparator nodes at their zeroed voltages in the compare
-* phase. 1 GOhm puts their corner far below the follower's band.
-Rhold_a xcomparator.a hold_a_src 1G
-Vhold_a hold_a_src 0 {hold_a}
-Rhold_b xcomparator.b hold_b_src 1G
-Vhold_b hold_b_src 0 {hold_b}
+* comparator load
+.include bench/comparator_held.spice
 
 .control
 set num_threads=1

@@ -5,6 +5,10 @@ Equivalent noise charge
 .param qe=1.602176634e-19 qhit=750 thit=0.5n
 .param az=1 hold_a=0.3 hold_b=0.3
 
+* 1 GOhm holds put the corner of the floating nodes near 4 kHz, far below the
+* band, and converge where 10 GOhm did not.
+.param rhold=1G
+
 * supplies
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
@@ -28,36 +32,13 @@ Xcsa in out vbp vdda 0 csa
 Xfeedback in out in vbl vkt vdda 0 feedback
 Xfollower out sf vbn vdda 0 follower
 
-* comparator phases: az = 1 is the reset phase, az = 0 the compare phase
-Vaz1 az1_src 0 {az*vddd}
-Raz1 az1_src az1 1k
-Vaz1n az1n_src 0 {(1-az)*vddd}
-Raz1n az1n_src az1_n 1k
-Vaz2 az2_src 0 {az*vddd}
-Raz2 az2_src az2 1k
-Vaz2n az2n_src 0 {(1-az)*vddd}
-Raz2n az2n_src az2_n 1k
-Vstep step_src 0 {(1-az)*vddd}
-Rstep step_src step 1k
-Vstepn stepn_src 0 {az*vddd}
-Rstepn stepn_src step_n 1k
-Vvth vth_src 0 0.08
-Rvth vth_src vth 1k
-Xcomparator sf vth az1 az1_n az2 az2_n step step_n decision vbp vbn vdda vddd 0 comparator
-
-* Hold the floating comparator nodes at their zeroed voltages. 1 GOhm puts
-* their corner near 4 kHz, far below the band, and lets the compare-phase
-* operating point converge where 10 GOhm did not.
-Rhold_a xcomparator.a hold_a_src 1G
-Vhold_a hold_a_src 0 {hold_a}
-Rhold_b xcomparator.b hold_b_src 1G
-Vhold_b hold_b_src 0 {hold_b}
+* comparator load
+.include bench/comparator_held.spice
 
 * estimated wire loads between blocks
 Xw_in in 0 cparasitic c=3f
 Xw_out out 0 cparasitic c=2f
 Xw_sf sf 0 cparasitic c=2f
-Xw_decision decision 0 cparasitic c=1f
 
 .control
 set num_threads=1

@@ -13,16 +13,7 @@ XMpref pref vbp vdda vdda sg13_lv_pmos w=1u l=2u
 Vpref pref 0 dc 0.6 pwl(0 0 1u 0.6)
 XMnref nref vbn 0 0 sg13_lv_nmos w=1u l=2u
 Vnref nref 0 dc 0.6 pwl(0 0 1u 0.6)
-XMtail1 t1 vkt vdda vdda sg13_lv_pmos w=1u l=1u
-XMtail2 t2 vkt t1 vdda sg13_lv_pmos w=1u l=1u
-XMtail3 t3 vkt t2 vdda sg13_lv_pmos w=1u l=1u
-XMtail4 t4 vkt t3 vdda sg13_lv_pmos w=1u l=1u
-XMtail5 t5 vkt t4 vdda sg13_lv_pmos w=1u l=1u
-XMtail6 t6 vkt t5 vdda sg13_lv_pmos w=1u l=1u
-XMtail7 t7 vkt t6 vdda sg13_lv_pmos w=1u l=1u
-XMtail8 t8 vkt t7 vdda sg13_lv_pmos w=1u l=1u
-XMtail9 t9 vkt t8 vdda sg13_lv_pmos w=1u l=1u
-XMtail10 tail vkt t9 vdda sg13_lv_pmos w=1u l=1u
+.include bench/tail_replica.spice
 Vtail tail 0 dc 0.85 pwl(0 0 1u 0.85)
 
 * gate loads of the channel
