@@ -8,10 +8,10 @@ XMp1 vbp vbp vdda vdda sg13_lv_pmos w=1u l=2u ; diode at 0.25 uA, the vbp refere
 XMp2 vbn vbp vdda vdda sg13_lv_pmos w=1u l=2u ; matches XMp1
 XR1 sr vss vss rppd w=0.5u l=20u b=30 ; about 0.32 MOhm for a 0.25 uA core
 
-* Hold vbp with a capacitor instead of a series filter resistor. The gate load
-* and this capacitor put the pole near 1.5 MHz, so the loads settle in about
-* 0.1 us after start-up, and no resistor adds its own noise.
-XCbp vbp vdda cap_cmim w=12u l=12u ; 215 fF to vdda, with about 0.5 pF of gates
+* Filter vbp with a capacitor on the diode's own 1/gm instead of a series
+* resistor, which kept the loads from settling within 20 us of start-up and
+* would add as much noise as the diode.
+XCbp vbp vdda cap_cmim w=12u l=12u ; 215 fF to vdda, beside the load gates
 XCbn vbn vss cap_cmim w=6u l=6u ; 55 fF
 
 * Krummenacher tail reference

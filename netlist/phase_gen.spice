@@ -7,7 +7,7 @@ Xclk_ff clk_ff clk_b vddd vss sg13g2_inv_1
 
 * Delay the closing of the zero switches with two stacked gates. Each switches
 * its stack-end input, so the clock's rising edge passes slowly and its falling
-* edge fast, which costs far less power than an inverter chain of the same delay.
+* edge fast.
 Xslow1 slow1 clk_b vss vss vss vddd vss sg13g2_nor4_1
 Xslow2 az1_n vddd vddd vddd slow1 vddd vss sg13g2_nand4_1
 Xaz1 az1 az1_n vddd vss sg13g2_inv_1
