@@ -1,7 +1,7 @@
 Source follower block bench
 
 .param vdd=1.2 vddd=1.2
-.param az=1 hold_a=0.3 hold_b=0.3 rhold=1G lift=0
+.param az=1 hold_a=0.3 hold_b=0.3 rhold=100meg lift=0
 
 * supplies
 Vdda vdda 0 {vdd}

@@ -4,9 +4,10 @@ Amplifier rise time
 .param qe=1.602176634e-19 qhit=750 thit=0.5n
 .param az=1 hold_a=0.3 hold_b=0.3
 
-* 1 GOhm holds put the corner of the floating nodes near 4 kHz, far below the
-* band, and converge where 10 GOhm did not.
-.param rhold=1G
+* 100 MOhm holds put the corner of the floating nodes near 35 kHz, far below
+* the band. With 1 GOhm or more the compare-phase operating point fell back to
+* a transient one at some corners.
+.param rhold=100meg
 
 * supplies
 Vdda vdda 0 {vdd}

@@ -142,13 +142,17 @@ Compare-phase operating point
    After the mirror change the compare-phase operating point of ``rise``
    and ``noise`` no longer converged with 10 GOhm holds. ngspice fell back
    to a transient operating point with the CSA at the rail, and ``noise``
-   printed a false 28.9 e. The holds are now 1 GOhm, whose corner near
-   4 kHz is far below the band, and both benches print how far the held
-   nodes sit from their zeros and fail their figure beyond 5 mV.
+   printed a false 28.9 e. Both benches now print how far the held nodes
+   sit from their zeros and fail their figure beyond 5 mV. With 1 GOhm the
+   operating point still fell back at ss_cold after the held comparator
+   load moved into a shared include, whose ``vth`` source is 25 mV instead
+   of 80 mV, and both rows failed in the sign-off run. The holds of ``rise``, ``noise`` and ``loop`` are now
+   100 MOhm, whose corner near 35 kHz is far below the band, and the
+   operating point converges at every corner.
 
 Loop gain at a fallback operating point
    At ss_cold with 0.5 nA leakage the compare-phase operating point of
-   ``loop`` did not converge with 1 GOhm holds. ngspice fell back to a
+   ``loop`` did not converge with 1 GOhm holds either. ngspice fell back to a
    transient operating point off the comparator's zero, and the bench
    printed a compensation-loop gain of 70 at 1 Hz and a margin of 59.6
    degrees, with only a note. The holds of ``loop`` are now 100 MOhm, which

@@ -21,7 +21,7 @@ Every figure below comes from the schematic, with junction areas and estimated w
 | 1 ke hits in adjacent crossings, empty crossings silent, 600 e threshold | 0 errors | 0 errors | `hits` |
 | 1 ke hit in the crossing after a 20 ke hit | 0 errors | 0 errors | `recovery` |
 | Krummenacher return ramp, steepest compare phase | 130 e | 81.4 e | `recovery` |
-| Rise time, 10 to 90 %, 750 e | 10 ns | 5.26 ns | `rise` |
+| Rise time, 10 to 90 %, 750 e | 10 ns | 5.24 ns | `rise` |
 | ENC, 1 MHz to 1 GHz at the follower output | 120 e rms (stretch 90) | 83.1 e rms | `noise` |
 | Phase margin of the amplifier loop, Cd 0 to 100 fF | 55 deg | 64.4 deg | `loop` |
 | Phase margin of the compensation loop, Cd 0 to 100 fF | 55 deg | 165.7 deg | `loop` |
