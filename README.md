@@ -51,8 +51,8 @@ At tt the `hits` bench finds the 600 e switching point at a `vth` of 26.0 mV. Th
 |---|---|---|---|
 | 1 ke hits in adjacent crossings | 0 errors | 0 errors | every corner |
 | Krummenacher return ramp | 130 e | 109.1 e | ff_hot |
-| Rise time | 10 ns | 6.26 ns | ss_cold |
-| ENC | 120 e rms (stretch 90) | 90.7 e rms | ff_hot |
+| Rise time | 10 ns | 6.24 ns | ss_cold |
+| ENC | 120 e rms (stretch 90) | 91.1 e rms | ff_hot |
 | Phase margin of the amplifier loop | 55 deg | 63.7 deg | ff_hot, Cd 0 |
 | Phase margin of the compensation loop | 55 deg | 164.8 deg | ss_cold, Cd 100 fF |
 | Threshold shift with 0.5 nA leakage at 60 C | 100 e | 3.5 e | ss_cold |
