@@ -3,9 +3,13 @@
 SHELL := bash
 
 CONFIG := signoff/pixel.toml
+DRAWN := follower csa bias
+CONFIGS := $(filter-out %.limits.toml %.corners.toml,$(wildcard signoff/*.toml))
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 BENCHES := hits recovery rise noise loop threshold leakage power startup comparator bias follower
 
-.PHONY: sim check layout model lock clean
+.PHONY: sim check crossings layout model lock clean
 
 # run every bench once at the typical corner
 sim:
@@ -14,18 +18,28 @@ sim:
 	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 
-# the whole sign-off, every corner and mismatch sample
-check:
+# the whole sign-off of every configuration, every corner and mismatch sample
+check: layout
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
-	@echo "== signoff run $(CONFIG)"
-	@mkdir -p build
-	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/check.log
-	@tail -n 1 build/check.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "check: no SIGNOFF PASS or OPEN verdict" >&2; exit 1; }
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config > build/check.$$name.log 2>&1; \
+	  cat build/check.$$name.log; \
+	  tail -n 1 build/check.$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "check: $$config has no SIGNOFF PASS or OPEN verdict" >&2; status=1; }; \
+	done; \
+	exit $$status
 
+# each block's bench at the crossing corners, outside CI
+crossings:
+	crossings/run.sh
+
+# GDS of every drawn block into build/gds
 layout:
-	@echo "layout: the channel is not drawn yet (see signoff/pending)" >&2
-	@exit 1
+	@mkdir -p build/gds
+	BLOCKS="$(DRAWN)" klayout -zz -r layout/build.py
 
 model:
 	@echo "model: the Python model is not built yet (see signoff/pending)" >&2

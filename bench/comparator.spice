@@ -77,6 +77,7 @@ let vth_600_mv = 1000
 let vth_edge = 0
 let decision_ns = 1000
 let setup_margin_ns = -1000
+let window_ns = -1000
 let pattern_errors = 4
 let h0 = 0
 let h1 = 0
@@ -215,6 +216,9 @@ let zero_memory_mv = abs(zero_after_hit - zero_empty) * 1000
 * pulls out low, so the rising crossing is searched only up to there.
 meas tran t_sample when v(clk_ff)=$&vhalf rise=1 td=70n
 meas tran t_gate when v(az2_n)=$&vhalf fall=1 td=70n
+
+* The flip-flop must sample before the and2 closes and pulls D low.
+let window_ns = (t_gate - t_sample) * 1e9
 meas tran out_start find v(out) at=64n
 meas tran out_end find v(out) at=$&t_gate
 if out_start gt vhalf
@@ -238,6 +242,7 @@ if vth_edge gt 0
   let pattern_errors = 4
   let decision_ns = 1000
   let setup_margin_ns = -1000
+  let window_ns = -1000
 end
 
 * print the figures
@@ -246,6 +251,7 @@ echo "offset_e = $&offset_e"
 echo "vth_600_mv = $&vth_600_mv"
 echo "decision_ns = $&decision_ns"
 echo "setup_margin_ns = $&setup_margin_ns"
+echo "window_ns = $&window_ns"
 echo "pattern_errors = $&pattern_errors"
 echo "r_az1_kohm = $&r_az1_kohm"
 echo "r_az2_kohm = $&r_az2_kohm"

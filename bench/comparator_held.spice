@@ -25,3 +25,8 @@ Rhold_a xcomparator.a hold_a_src {rhold}
 Vhold_a hold_a_src 0 {hold_a}
 Rhold_b xcomparator.b hold_b_src {rhold}
 Vhold_b hold_b_src 0 {hold_b}
+
+* Start the operating point from the held voltages. Without this guess the
+* compare-phase point of the loop bench at ss_cold with Cd 0 fell back to a
+* transient one that left the comparator input off its zero.
+.nodeset v(xcomparator.a)={hold_a} v(xcomparator.b)={hold_b}

@@ -4,10 +4,27 @@ Channel power at 40 MHz
 .param q1=0 q2=0 q3=1000 q4=0 q5=0 q6=1000 q7=0 q8=0 q9=0
 .include netlist/pixel_channel.spice
 .include bench/channel_fixture.spice
+.include netlist/comparator.spice
+.include netlist/phase_gen.spice
+
+* Copy the logic blocks onto supplies of their own, so that the phase
+* generator, the comparator's and2 and the flip-flop are read apart. The copy
+* follows the channel's own follower output and bias lines, and draws nothing
+* from the channel's supplies.
+Vddd_phase vddd_phase 0 {vddd}
+Vddd_gate vddd_gate 0 {vddd}
+Vddd_latch vddd_latch 0 {vddd}
+Vdda_copy vdda_copy 0 {vdd}
+Esf sf_copy 0 xdut.sf 0 1
+Evbp vbp_copy vdda_copy xdut.vbp vdda 1
+Evbn vbn_copy 0 xdut.vbn 0 1
+Xphase_copy clk clk_ff_copy az1_c az1_n_c az2_c az2_n_c step_c step_n_c vddd_phase 0 phase_gen
+Xcomparator_copy sf_copy vth az1_c az1_n_c az2_c az2_n_c step_c step_n_c decision_copy vbp_copy vbn_copy vdda_copy vddd_gate 0 comparator
+Xlatch_copy hit_copy clk_ff_copy decision_copy rst_n vddd_latch 0 sg13g2_dfrbpq_1
 
 .control
 * average vdda and vddd over crossings 1 to 9, with 1 ke hits in 3 and 6
-save hit vdda#branch vddd#branch vdda vddd
+save hit hit_copy vdda#branch vddd#branch vdda vddd vddd_phase#branch vddd_gate#branch vddd_latch#branch
 tran 20p 250n 0 50p
 meas tran ia avg vdda#branch from=25n to=250n
 meas tran id avg vddd#branch from=25n to=250n
@@ -19,9 +36,18 @@ let power_vdda_uw = -ia * va * 1e6
 let power_vddd_uw = -id * vd * 1e6
 let power_uw = power_vdda_uw + power_vddd_uw
 let hits_seen = (d3 gt 0.5) + (d6 gt 0.5)
+meas tran iphase avg vddd_phase#branch from=25n to=250n
+meas tran igate avg vddd_gate#branch from=25n to=250n
+meas tran ilatch avg vddd_latch#branch from=25n to=250n
+let power_phase_uw = -iphase * vd * 1e6
+let power_gate_uw = -igate * vd * 1e6
+let power_latch_uw = -ilatch * vd * 1e6
 echo "power_vdda_uw = $&power_vdda_uw"
 echo "power_vddd_uw = $&power_vddd_uw"
 echo "power_uw = $&power_uw"
 echo "hits_seen = $&hits_seen"
+echo "power_phase_uw = $&power_phase_uw"
+echo "power_gate_uw = $&power_gate_uw"
+echo "power_latch_uw = $&power_latch_uw"
 .endc
 .end

@@ -2,15 +2,11 @@
 .subckt csa in out vbp vdda vss
 
 * input branch
-XMinput cascode in vss vss sg13_lv_nmos w=10u l=0.3u ng=4 ; weak inversion at 6 uA, gm near 150 uS for a gate load of 7 fF
+XMinput cascode in vss vss sg13_lv_nmos w=10u l=0.3u ng=4 ; weak inversion at 5.5 uA for a gate load of 7 fF
 XMcascode out boost cascode vss sg13_lv_nmos w=4u l=1u ; 1 um length keeps Vt low and the cascode node small
-XMload out vbp vdda vdda sg13_lv_pmos w=24u l=2u ng=24 ; 6 uA from vbp, 1 um fingers as in the bias reference
+XMload out vbp vdda vdda sg13_lv_pmos w=22u l=2u ng=22 ; 5.5 uA from vbp, 1 um fingers as in the bias reference
 
 * booster
 XMbooster boost cascode vss vss sg13_lv_nmos w=1u l=2u ; long channel puts the cascode node near 0.3 V at every corner
 XMboostload boost vbp vdda vdda sg13_lv_pmos w=2u l=2u ; 0.5 uA from vbp
-
-* estimated wire loads
-XCcascode cascode vss cparasitic c=1f
-XCboost boost vss cparasitic c=1f
 .ends csa
