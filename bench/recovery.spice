@@ -31,7 +31,7 @@ alterparam q2 = 20000
 alterparam q3 = 1000
 reset
 save hit xdut.out
-tran 20p 5u 0 100p
+tran 20p 6u 0 100p
 meas tran d0 find v(hit) at=26n
 meas tran d1 find v(hit) at=51n
 meas tran d2 find v(hit) at=76n
@@ -53,7 +53,7 @@ let gain_v_per_e = $gain_lone
 let worst_fall = 0
 let worst_phase = 0
 let phase = 4
-repeat 195
+repeat 235
   let t_start = 25n * phase + 12.45n + 1n
   let t_end = 25n * (phase + 1)
   set t_start = "$&t_start"
@@ -68,7 +68,7 @@ repeat 195
   let phase = phase + 1
 end
 let ramp_e = abs(worst_fall) * (12.5 / 11.55) / gain_v_per_e
-if worst_phase gt 197
+if worst_phase gt 237
   echo "note: the return was still steepening at the end of the run, so its worst phase is not known"
   let ramp_e = 1000
 end

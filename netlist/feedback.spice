@@ -27,8 +27,4 @@ XCtail_hold tail vdda cap_cmim w=8u l=8u ; 96 fF
 XMdiode slow slow vss vss sg13_lv_nmos w=0.3u l=20u ; narrow and long, so VGS is near 0.1 V and the diode saturates
 XMmirror comp slow vss vss sg13_lv_nmos w=0.3u l=20u ; matches XMdiode
 XCk slow vss cap_cmim w=9.95u l=9.95u ; 150 fF, holds the mirror through a compare phase after a large hit
-
-* estimated wire loads
-XCtail tail vss cparasitic c=1f
-XCslow slow vss cparasitic c=1f
 .ends feedback
