@@ -3,7 +3,7 @@
 SHELL := bash
 
 CONFIG := signoff/pixel.toml
-DRAWN := follower csa bias feedback
+DRAWN := follower csa bias feedback comparator phase_gen pixel_channel
 CONFIGS := $(filter-out %.limits.toml %.corners.toml,$(wildcard signoff/*.toml))
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH

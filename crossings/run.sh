@@ -25,7 +25,7 @@ failed=0
 for corner in $corners; do
   for bench in $benches; do
     log="$out/$bench.$corner.log"
-    line=$(grep -E "^$bench $corner:" "$log" || true)
+    line=$(grep -E "^$bench $corner[ :]" "$log" || true)
     if [ -z "$line" ]; then
       echo "$bench $corner: no figures, see $log"
       failed=1

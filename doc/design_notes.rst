@@ -27,6 +27,23 @@ Closing delay and logic power
    (0.08 ns), and ``decision`` falls 0.63 ns after ``clk``. The channel draws
    23.96 uW.
 
+Power margin for the layout
+   The channel drew 24.04 uW at tt (``power``), which left too little for
+   the drawn wiring on the phase lines. Splitting the logic supply showed
+   the phase generator at 5.73 uW, the comparator's ``and2`` at 1.85 uW and
+   the flip-flop at 1.23 uW, and the ``and2`` alone drew 2.24 uA through the
+   compare phase because its input rests near its own trip point. Three
+   changes brought the channel to 22.49 uW: the ``az2`` and ``step_n`` gates
+   are two-high stacks instead of four-high ones (0.46 uW, comparator offset
+   within 0.2 mV at every corner), the follower sink runs at 0.75 uA instead
+   of 1 uA (0.5 uW), and the CSA load has 22 fingers instead of 24, so the
+   input branch runs at 5.5 uA (0.6 uW). ENC at ff_hot fell from 91.1 e to
+   88.5 e, because the follower adds less noise at the lower current, and
+   the rise time at ss_cold went from 6.24 ns to 6.68 ns. A longer stage 2
+   inverter (l=2u) saved another 1.05 uW, but it doubled the comparator
+   offset to 6.4 mV and moved the stored zero by 2.96 mV after a 1 ke
+   crossing at ss_cold, so it was not kept.
+
 Stage 2 zero switch at ss_cold
    With w=0.3u devices the ``az2`` switch measures 283 kOhm at its zero
    point at ss_cold (``comparator``), against the 50 kOhm of the ss_cold
@@ -73,6 +90,23 @@ Charge gain read across a clock edge
    The search now ends at 49.5 ns. The ramp is 82.2 e at tt, 76.2 e at
    ss_cold and 110.6 e at ff_hot.
 
+Return ramp over mismatch
+   The ``ramp`` bench runs the amplifier alone, with no clock, and takes the
+   steepest fall of the CSA output over any 12.5 ns after a 20 ke hit. It
+   read 124 e at ff_hot with the 2.4 nA tail, and 116 to 152 e over ten
+   mismatch samples. The ``recovery`` bench read 114 e for the same corner,
+   because its charge gain (18.0 uV/e at ff_hot) still carries some of the
+   phase switching, while the amplifier alone gives 16.8 uV/e. Three changes
+   were tried at ff_hot over mismatch samples on the schematic: Ck of 200 fF
+   (112 to 146 e), tail units of w=2u l=2u with a longer Krummenacher
+   reference (105 to 136 e, the spread hardly changed, so the tail units do
+   not set it), and a tail reference diode 1.3 units wide, which sets the
+   tail to 1.9 nA at tt, 1.43 nA at ss_cold and 2.57 nA at ff_hot (88 to
+   124 e over 20 samples). The last one is kept, and the project rows
+   ``return_ramp_mismatch`` and ``leakage_absorbed_mismatch`` hold it over
+   20 samples. The return of a 20 ke pile-up now takes longer at ss_cold, so
+   ``recovery`` runs for 6 us instead of 5 us.
+
 Slow mirror out of saturation
    With w=1u l=10u the mirror diode carried 1.2 nA at a VGS of 54 mV at
    60 C, about 2 UT, so the mirror gave more than the diode's current. It is
@@ -116,7 +150,8 @@ CSA baseline over the corners
 Tail current
    The first ten-unit tail reference gave 4.56 nA, because the reference
    NMOS was twice too wide for its length. With w=0.3u l=19u the tail is
-   2.40 nA at tt, 1.83 nA at ss_cold.
+   2.40 nA at tt, 1.83 nA at ss_cold. It was lowered to 1.9 nA at tt later
+   (Return ramp over mismatch).
 
 Benches
 -------
@@ -160,3 +195,10 @@ Loop gain at a fallback operating point
    both margins when the held node leaves its zero by more than 5 mV. The
    comparator lies outside both loops, so the lower hold resistance does
    not touch them.
+
+Compare-phase operating point at Cd 0
+   After the power changes the compare-phase operating point of ``loop`` at
+   ss_cold with Cd 0 fell back to a transient one, and both margins were
+   failed (-1000 deg). The held comparator load now gives ngspice the held
+   voltages of ``a`` and ``b`` as a ``.nodeset``, and the point converges at
+   every corner (65.3 deg at ss_cold, Cd 0).

@@ -166,3 +166,47 @@ Second review
      - Covered: ``enc`` and ``rise_time`` rows. Both benches print how far
        the held nodes sit from their zeros (``held_a_mv``, ``held_b_mv``) and
        fail their figure beyond 5 mV.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The busier pattern drew 24.9 uW at tt and the ``power`` bench
+       24.0 uW, so 2 fF of drawn wiring on each of the six phase nets would
+       put the extracted channel at or over 25 uW.
+     - high
+     - The schematic came to 22.49 uW before the layout: two-high stacks for
+       ``az2`` and ``step_n``, a 0.75 uA follower sink and a 5.5 uA CSA
+       input branch.
+     - Covered: ``power`` row on the extracted channel. The ``power`` bench
+       prints the phase generator, the comparator's ``and2`` and the
+       flip-flop apart (``power_phase_uw``, ``power_gate_uw``,
+       ``power_latch_uw``) from a copy of the logic blocks on supplies of
+       their own.
+   * - 15
+     - The logic's netlist in every bench adds about 58 % to each time step,
+       which takes CI past its target once the channel is extracted.
+     - medium
+     - Bisections run on ``pixel_channel``, and only the final pattern runs
+       instantiate ``pixel``. CI is budgeted at 20 min.
+     - Later: the logic part. The wall time of each bench is read from the
+       sign-off logs after each landing.
+   * - 16
+     - With the ``and2`` in a far logic row, 4 fF on ``out2`` costs about
+       1 ns at ss_cold and the second 1 ke hit of the ``hits`` row is lost.
+     - medium
+     - The ``and2`` is drawn inside the comparator beside stage 2, and the
+       phase generator and the flip-flop sit in one row under the
+       comparator, never past the bias block.
+     - Covered: the drawn comparator, the ``adjacent_hits`` row at ss_cold on
+       the extracted channel and the ``comparator`` bench's
+       ``setup_margin_ns`` and ``window_ns``.

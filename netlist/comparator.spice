@@ -2,7 +2,18 @@
 .subckt comparator in vth az1 az1_n az2 az2_n step step_n out vbp vbn vdda vddd vss
 
 * input coupling and threshold step
-XCc a in cap_cmim w=5.11u l=5.11u ; 40 fF, top plate on the floating node
+* Cc is ten units of Cth's size, about 40 fF with their edges, so that the
+* threshold step ratio tracks
+XCc1 a in cap_cmim w=1.58u l=1.58u
+XCc2 a in cap_cmim w=1.58u l=1.58u
+XCc3 a in cap_cmim w=1.58u l=1.58u
+XCc4 a in cap_cmim w=1.58u l=1.58u
+XCc5 a in cap_cmim w=1.58u l=1.58u
+XCc6 a in cap_cmim w=1.58u l=1.58u
+XCc7 a in cap_cmim w=1.58u l=1.58u
+XCc8 a in cap_cmim w=1.58u l=1.58u
+XCc9 a in cap_cmim w=1.58u l=1.58u
+XCc10 a in cap_cmim w=1.58u l=1.58u
 XCth a plate cap_cmim w=1.58u l=1.58u ; 4 fF, a tenth of Cc, so the step at a is a tenth of vth
 XSth_n plate step_n vth vss sg13_lv_nmos w=0.3u l=0.13u ; vth is near ground, so the NMOS carries it
 XSth_p plate step vth vdda sg13_lv_pmos w=0.3u l=0.13u ; covers a trimmed vth well above ground
@@ -34,12 +45,5 @@ XD2p b az2 b vdda sg13_lv_pmos w=0.15u l=0.13u
 
 * output gate, held low while stage 2 sits at its zero
 Xgate out out2 az2_n vddd vss sg13g2_and2_1
-
-* estimated wire loads
-Xw_a a vss cparasitic c=2f
-Xw_plate plate vss cparasitic c=1f
-Xw_out1 out1 vss cparasitic c=1f
-Xw_b b vss cparasitic c=1f
-Xw_out2 out2 vss cparasitic c=1f
 
 .ends comparator

@@ -22,8 +22,4 @@ Xaz2_n az2_n az2 vddd vss sg13g2_inv_1
 Xstep_n step_n vddd az2_n vddd vss sg13g2_nand2_1
 Xstep step az2 step_n vddd vss sg13g2_nor2_1
 
-* estimated wire loads
-Xw_clk_b clk_b vss cparasitic c=1f
-Xw_slow1 slow1 vss cparasitic c=0.5f
-
 .ends phase_gen
