@@ -9,7 +9,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 BENCHES := hits recovery rise noise loop threshold leakage power startup comparator bias follower
 
-.PHONY: sim check crossings layout model lock clean
+.PHONY: sim check crossings layout plots model lock clean
 
 # run every bench once at the typical corner
 sim:
@@ -40,6 +40,10 @@ crossings:
 layout:
 	@mkdir -p build/gds
 	BLOCKS="$(DRAWN)" klayout -zz -r layout/build.py
+
+# picture of the drawn channel for the documents
+plots: layout
+	GDS=build/gds/pixel_channel.gds PNG=doc/pixel_channel_layout.png WIDTH=700 klayout -zz -r layout/plot.py
 
 model:
 	@echo "model: the Python model is not built yet (see signoff/pending)" >&2

@@ -105,7 +105,11 @@ Return ramp over mismatch
    124 e over 20 samples). The last one is kept, and the project rows
    ``return_ramp_mismatch`` and ``leakage_absorbed_mismatch`` hold it over
    20 samples. The return of a 20 ke pile-up now takes longer at ss_cold, so
-   ``recovery`` runs for 6 us instead of 5 us.
+   ``recovery`` runs for 6 us instead of 5 us. The plan's budget of 0.85 nA
+   on each side of the pair is no longer met at ss_cold (0.72 nA), so the
+   bias block's own row on the tail now asks for 1.2 nA, 0.6 nA on each side
+   against the 0.5 nA of leakage, and the absorption itself is held by
+   ``leakage_absorbed_mismatch`` at 60 C.
 
 Slow mirror out of saturation
    With w=1u l=10u the mirror diode carried 1.2 nA at a VGS of 54 mV at

@@ -99,13 +99,13 @@ def up_to(drawing, cell, x, y, top):
     wire(drawing, cell, "Metal1", [(x, y), (x, top)])
 
 
-def switch_cluster(drawing, cell, left):
-    """Zero switch pair and half-size dummy pair at one floating node.
+def switch_cluster(drawing, cell, left, dummy_n_width="0.15u"):
+    """Zero switch pair and dummy pair at one floating node.
 
     Returns the x of the output strips, the node strips and the gate pads.
     """
     switch_n = drawing.pcell("nmos", w="0.3u", l="0.13u", ng=1)
-    dummy_n = drawing.pcell("nmos", w="0.15u", l="0.13u", ng=1)
+    dummy_n = drawing.pcell("nmos", w=dummy_n_width, l="0.13u", ng=1)
     switch_p = drawing.pcell("pmos", w="0.3u", l="0.13u", ng=1)
     dummy_p = drawing.pcell("pmos", w="0.15u", l="0.13u", ng=1)
 
@@ -208,7 +208,7 @@ def draw(drawing):
 
     # place the stage 1 switches at a, and stack a up to the top plates
     s1 = STAGE1_X
-    out1_ends, a_strips, az1_xs = switch_cluster(drawing, cell, s1)
+    out1_ends, a_strips, az1_xs = switch_cluster(drawing, cell, s1, dummy_n_width="0.22u")
     a_x = (a_strips[0] + a_strips[-1]) / 2
     via_stack(drawing, cell, "Metal1", "Metal5", a_x, NODE_Y)
     via_stack(drawing, cell, "Metal5", "TopMetal1", a_x, NODE_Y)
@@ -271,7 +271,7 @@ def draw(drawing):
     via(drawing, cell, "Metal2", l2_drain, OUT_Y)
 
     # place M2, gate on b over the out2 strip
-    m2 = place(cell, drawing.pcell("nmos", w="0.15u", l="1u", ng=1), M2_X, ROW_Y)
+    m2 = place(cell, drawing.pcell("nmos", w="0.2u", l="1u", ng=1), M2_X, ROW_Y)
     m2_source, m2_drain = strip_x(drawing, m2)
     to_vss(drawing, cell, m2_source, ROW_Y + 0.15)
     m2_gate_x, m2_gate_y = gate_contact(drawing, cell, gate_of(drawing, m2), "top")

@@ -2,8 +2,8 @@
 
 from kit import gate_contact, label, place, rect, shapes_of, via, wire
 
-# load rows, three parallel devices of 8, 8 and 6 fingers
-LOAD_FINGERS = (8, 8, 6)
+# load rows, three parallel devices of 6, 6 and 4 fingers
+LOAD_FINGERS = (6, 6, 4)
 
 
 def draw(drawing):

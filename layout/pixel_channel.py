@@ -95,7 +95,7 @@ def draw(drawing):
     # out: CSA to follower on Metal2, and back over the CSA to Cf
     x, y = at("csa", "out")
     wire(drawing, cell, "Metal2", [(x, y), (at("follower", "in")[0], y)], width=TRACK_WIDTH)
-    route(drawing, cell, [at("csa", "out"), (x, 15.3), (27.9, 15.3), (27.9, at("feedback", "out")[1]), at("feedback", "out")])
+    route(drawing, cell, [at("csa", "out"), (x, 16.45), (27.9, 16.45), (27.9, at("feedback", "out")[1]), at("feedback", "out")])
 
     # sf: follower to comparator, outside both blocks
     route(drawing, cell, [at("follower", "out"), (63.0, at("follower", "out")[1]), (63.0, at("comparator", "in")[1]), at("comparator", "in")])
@@ -107,7 +107,7 @@ def draw(drawing):
 
     # bias lines
     route(drawing, cell, [at("bias", "vbp"), (47.0, at("bias", "vbp")[1]), (47.0, -3.9), (at("comparator", "vbp")[0], -3.9), at("comparator", "vbp")])
-    route(drawing, cell, [(47.0, 15.9), (at("csa", "vbp")[0], 15.9), at("csa", "vbp")])
+    route(drawing, cell, [(47.0, 14.9), (at("csa", "vbp")[0], 14.9), at("csa", "vbp")])
     route(drawing, cell, [at("bias", "vbn"), (47.8, at("bias", "vbn")[1]), (47.8, -3.2), (at("comparator", "vbn")[0], -3.2), at("comparator", "vbn")])
     route(drawing, cell, [(47.8, -3.2), (at("follower", "vbn")[0], -3.2), at("follower", "vbn")])
     route(drawing, cell, [at("bias", "vbl"), (1.0, at("bias", "vbl")[1]), (1.0, 13.0), (at("feedback", "vbl")[0], 13.0), at("feedback", "vbl")])
@@ -118,7 +118,7 @@ def draw(drawing):
     route(drawing, cell, [(left, -5.8), (left, top), (right, top), (right, 9.2)])
     route(drawing, cell, [at("bias", "vdda"), (at("bias", "vdda")[0], top)])
     route(drawing, cell, [at("feedback", "vdda"), (left, at("feedback", "vdda")[1])])
-    route(drawing, cell, [at("csa", "vdda"), (at("csa", "vdda")[0], 14.6), (left, 14.6)])
+    route(drawing, cell, [at("csa", "vdda"), (at("csa", "vdda")[0], 14.2), (right, 14.2)])
     route(drawing, cell, [at("follower", "vdda"), (right, at("follower", "vdda")[1])])
     route(drawing, cell, [at("comparator", "vdda"), (left, at("comparator", "vdda")[1])])
     label(drawing, cell, "Metal3", "vdda", 10.0, top)

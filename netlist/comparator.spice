@@ -24,18 +24,22 @@ XM1 out1 a vss vss sg13_lv_nmos w=2u l=0.3u ; zero point 0.31 V at tt, 0.39 V at
 XM1d out1 out1 vss vss sg13_lv_nmos w=0.15u l=1u ; weak diode sets the gain near 10 and clamps the wrong side
 XL1 out1 vbp vdda vdda sg13_lv_pmos w=8u l=2u ng=2 ; 2 uA from vbp
 
-* stage 1 zero switch with half-size dummies on the floating node
+* stage 1 zero switch with dummies on the floating node
+* The NMOS dummy is wider than half the switch on purpose. Its extra charge
+* lifts a when az1 opens and lowers the switching point at a vth of zero, so
+* that the extracted channel still reaches 600 e with a vth above zero at the
+* slow corner.
 XS1n out1 az1 a vss sg13_lv_nmos w=0.3u l=0.13u
 XS1p out1 az1_n a vdda sg13_lv_pmos w=0.3u l=0.13u
-XD1n a az1_n a vss sg13_lv_nmos w=0.15u l=0.13u
+XD1n a az1_n a vss sg13_lv_nmos w=0.22u l=0.13u
 XD1p a az1 a vdda sg13_lv_pmos w=0.15u l=0.13u
 
 * stage 2, AC-coupled self-biased inverter: its zero is its own trip point,
 * which follows the and2's trip point over corners (an NMOS stage with a current
 * load sat 0.2 V below the and2's trip at ff_hot and above it at ss_cold)
 XC2 b out1 cap_cmim w=3.6u l=3.6u ; 20 fF, several times the gate load of the inverter
-XM2 out2 b vss vss sg13_lv_nmos w=0.15u l=1u ; 1.8 uA at its trip point at tt, 0.55 uA at ss_cold
-XL2 out2 b vdda vdda sg13_lv_pmos w=0.45u l=1u ; three times XM2 lifts the trip to just under the and2's
+XM2 out2 b vss vss sg13_lv_nmos w=0.2u l=1u ; self-biased at its trip point in the reset phase
+XL2 out2 b vdda vdda sg13_lv_pmos w=0.45u l=1u ; holds the trip a little under the and2's, which cuts its crossover current
 
 * stage 2 zero switch with half-size dummies on the floating node
 XS2n out2 az2 b vss sg13_lv_nmos w=0.3u l=0.13u
