@@ -42,7 +42,39 @@ Power margin for the layout
    the rise time at ss_cold went from 6.24 ns to 6.68 ns. A longer stage 2
    inverter (l=2u) saved another 1.05 uW, but it doubled the comparator
    offset to 6.4 mV and moved the stored zero by 2.96 mV after a 1 ke
-   crossing at ss_cold, so it was not kept.
+   crossing at ss_cold, so it was not kept. The CSA went down to 4 uA later
+   (Power at the operating threshold).
+
+Switching point at the slow corner after extraction
+   With every block drawn and the channel extracted whole, the ``hits``
+   bench could no longer find a ``vth`` for 600 e at ss_cold (it ran into
+   zero), and at ss with 60 C even 1400 e did not trip the comparator at the
+   fixed 25 mV of ``leakage``. The switching point at a ``vth`` of zero had
+   risen from about 310 e (schematic, tt) to about 540 e (extracted, tt),
+   because the extracted CSA, follower and comparator are slower and the
+   signal arrives later in the compare phase. Running one extracted block at
+   a time at tt put most of it on the comparator (``vth`` 19.7 mV against
+   about 32 mV for the others). Shorter wiring on ``out`` (16.3 fF down to
+   13.8 fF) and a smaller follower filter each won only 2 to 3 mV. The NMOS
+   dummy at ``a`` is now 0.22 um wide instead of half the switch. Its extra
+   charge lifts ``a`` when ``az1`` opens, so the switching point at a ``vth``
+   of zero falls, and ``vth`` for 600 e is 9.6 mV at ss with 60 C and 21 mV
+   at tt on the extracted channel. A full-size dummy (0.3 um) moved it by
+   43 mV, which left empty crossings tripping at a ``vth`` of zero.
+
+Power at the operating threshold
+   The ``power`` bench ran at a fixed ``vth`` of 25 mV. Once the dummy moved
+   the switching point, that ``vth`` gave about 620 e instead of the 780 e it
+   had given on the extracted channel before, and the channel read
+   25.48 uW. The comparator's ``and2`` draws its crossover current while its
+   input rests below its trip point in the compare phase, and how far below
+   depends on the threshold, so ``power`` now searches ``vth`` for 600 e at
+   the corner first. At that point the ``and2`` draws 4.0 uW. Widening the
+   stage 2 NMOS to move its zero further under the ``and2`` trip cost more in
+   stage 2 than it saved in the ``and2`` (0.45 um: 25.38 uW). The CSA input
+   branch now runs at 4 uA (16 load fingers), and stage 2's NMOS is 0.2 um
+   wide. The channel draws 24.54 uW at tt, the rise time at ss_cold is
+   8.8 ns and the ENC at ff_hot 85.5 e (extracted).
 
 Stage 2 zero switch at ss_cold
    With w=0.3u devices the ``az2`` switch measures 283 kOhm at its zero

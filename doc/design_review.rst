@@ -138,7 +138,11 @@ Second review
      - high
      - Draw ``pixel_channel`` whole, with every block and its wiring, and run
        the binding rows on its extracted netlist.
-     - Later: layout. Listed in ``signoff/pending``.
+     - Covered: ``pixel_channel`` is drawn whole, clean in DRC and LVS under
+       ``signoff/pixel_channel.toml``, and every channel bench of
+       ``signoff/pixel.toml`` simulates its extraction with every coupling
+       between blocks. The extraction has no coupling from ``az2`` or
+       ``az2_n`` to ``in``.
    * - 2
      - A routed clock tree can move the decision register's edge past the
        fall of D, and no constraint bounds it.
