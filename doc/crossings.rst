@@ -40,10 +40,11 @@ which calls ``crossings/run.sh`` and leaves every log and a summary in
 Results
 -------
 
-The figures below come from the schematic (every block as its SPICE
-subcircuit, with estimated wire loads), from one run of ``make crossings``
-on the netlists of the channel at 22.5 uW. Each is the worst over the bench's
-own sweep where it has one (the loop bench's Cd of 0, 50 and 100 fF).
+The figures below come from the extracted layout: the crossing configuration
+lists every drawn block and ``pixel_channel`` with its layout, as the
+sign-off does. They were made by one run of ``make crossings`` on this
+revision. Each is the worst over the bench's own sweep where it has one (the
+loop bench's Cd of 0, 50 and 100 fF).
 
 .. list-table::
    :header-rows: 1
@@ -54,40 +55,40 @@ own sweep where it has one (the loop bench's Cd of 0, 50 and 100 fF).
      - ss_cold_passive_fast
      - ff_hot_passive_slow
    * - ``hits`` errors (``vth`` found, mV)
-     - 0 (15.4)
-     - 0 (29.1)
-     - 0 (26.4)
-     - 0 (24.4)
+     - 0 (12.7)
+     - 0 (16.6)
+     - 0 (21.7)
+     - 0 (16.2)
    * - ``recovery`` errors
      - 0
      - 0
      - 0
      - 0
    * - ``recovery`` return ramp, e (steepest phase)
-     - 50.9 (208)
-     - 81.5 (135)
-     - 69.1 (168)
-     - 66.5 (155)
+     - 80.9 (209)
+     - 86.6 (137)
+     - 88.2 (169)
+     - 79.4 (157)
    * - ``rise`` rise time, ns
-     - 6.76
-     - 5.30
-     - 6.45
-     - 5.02
+     - 8.83
+     - 6.78
+     - 8.18
+     - 6.62
    * - ``loop`` amplifier margin, deg
-     - 65.5
-     - 64.4
-     - 65.3
-     - 62.6
+     - 66.3
+     - 64.2
+     - 65.4
+     - 63.5
    * - ``loop`` compensation margin, deg
-     - 163.8
+     - 164.2
      - 180
-     - 164.1
+     - 164.5
      - 180
    * - ``startup`` settling after the ramp, us
-     - 1.59
-     - 0.88
-     - 1.14
-     - 1.10
+     - 1.71
+     - 0.99
+     - 1.25
+     - 1.24
    * - ``bias`` Krummenacher tail, nA
      - 1.43
      - 2.39
@@ -99,39 +100,39 @@ own sweep where it has one (the loop bench's Cd of 0, 50 and 100 fF).
      - 0.500
      - 0.537
    * - ``follower`` output level, V (gain)
-     - 0.201 (0.857)
+     - 0.201 (0.856)
      - 0.198 (0.846)
      - 0.149 (0.854)
      - 0.300 (0.856)
    * - ``comparator`` offset, mV
+     - 1.32
+     - 3.19
+     - 0.79
      - 2.61
-     - 3.84
-     - 2.84
-     - 3.31
    * - ``comparator`` decision time, ns (setup margin)
-     - 7.09 (4.03)
-     - 6.49 (4.59)
-     - 6.96 (4.15)
-     - 6.35 (4.72)
+     - 7.66 (3.46)
+     - 7.05 (4.04)
+     - 7.54 (3.58)
+     - 6.92 (4.15)
    * - ``comparator`` sampling window, ns
-     - 0.74
-     - 0.46
-     - 0.72
-     - 0.31
+     - 0.88
+     - 0.53
+     - 0.88
+     - 0.36
    * - ``comparator`` ``az2`` switch, kOhm (stored zero moved, mV)
-     - 283 (0.048)
-     - 13.6 (0.001)
-     - 283 (0.134)
-     - 7.1 (0.011)
+     - 197 (0.069)
+     - 12.7 (0.012)
+     - 197 (0.127)
+     - 6.7 (0.017)
 
 Every block works at every crossing, and no row of the specification is
 missed there. Two figures sit at the edge of a budget of the plan rather
 than of a row. With slow devices and fast passives the follower output rests
 at 0.149 V, just under the plan's 0.15 V for its source, while its sink
 keeps 0.149 V across it against the 0.1 V that it needs. The ``az2`` switch
-measures 283 kOhm at both slow crossings against the plan's 50 kOhm, and the
+measures 197 kOhm at both slow crossings against the plan's 50 kOhm, and the
 stored zero still moves by 0.13 mV at most after a 1 ke crossing, about 1 e
 at the comparator input, so the budget figure is closed by this run. The
-sampling window is narrowest (0.31 ns) with fast devices at the high
-supply and slow passives. The project row ``phase_sampling_window`` holds it
-above 0.2 ns at the sign-off corners.
+sampling window is narrowest (0.36 ns) with fast devices at the high supply
+and slow passives. The project row ``phase_sampling_window`` holds it above
+0.2 ns at the sign-off corners.

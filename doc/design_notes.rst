@@ -76,6 +76,16 @@ Power at the operating threshold
    wide. The channel draws 24.54 uW at tt, the rise time at ss_cold is
    8.8 ns and the ENC at ff_hot 85.5 e (extracted).
 
+Stretch rows
+   The stretch ENC row (90 e) is met at every corner on the extracted
+   channel, 85.5 e at ff_hot, because the follower adds less noise at
+   0.75 uA. For the stretch dispersion row (50 e) one attempt was made: a
+   stage 1 diode of l=2u instead of 1u, which raises the stage 1 gain, so
+   that the ``and2`` and stage 2 mismatch counts less at the input. Over the
+   same 30 samples at tt on the extracted channel the dispersion went from
+   63.2 e to 64.7 e rms, at the same power, so it was not kept and the row
+   stays missed.
+
 Stage 2 zero switch at ss_cold
    With w=0.3u devices the ``az2`` switch measures 283 kOhm at its zero
    point at ss_cold (``comparator``), against the 50 kOhm of the ss_cold

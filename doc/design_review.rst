@@ -59,7 +59,8 @@ First review
        the occupancy at 600 e is near 3e-6.
      - medium
      - The model weights the ``.noise`` spectrum by the two-sample difference
-       and adds kT/C; the CSA input branch runs at 6 uA.
+       and adds kT/C; the CSA input branch runs at 6 uA in the plan (4 uA
+       in the design, see the design notes).
      - Later: the Python model and its tests.
    * - 6
      - The compensation loop's gain is near one at DC and never crosses 0 dB,
@@ -91,9 +92,10 @@ First review
      - Long-channel follower and CMOS switches with complementary phases.
      - Covered: ``follower`` bench (``sf_v``, ``sink_vds_v``, ``gain``) and
        ``comparator`` bench (``r_az1_kohm``, ``r_az2_kohm``,
-       ``zero_memory_mv``). At ss_cold ``az2`` measures 283 kOhm, over the
-       50 kOhm budget, but its stored zero moves only 0.25 mV after a 1 ke
-       crossing, because the inverter's gain divides the time constant.
+       ``zero_memory_mv``). At ss_cold ``az2`` measures 197 kOhm on the
+       extracted comparator, over the 50 kOhm budget, but its stored zero
+       moves only 0.07 mV after a 1 ke crossing, because the inverter's gain
+       divides the time constant (crossing runs).
    * - 10
      - Counted from the start of the supply ramp, the settling uses the whole
        2 us.

@@ -139,13 +139,6 @@ def via(drawing, cell, top, x, y, columns=1, rows=1):
     rect(drawing, cell, top, x - half_x, y - half_y, x + half_x, y + half_y)
 
 
-def stack(drawing, cell, bottom, top, x, y):
-    """Vias from bottom metal up to top metal at one point."""
-    order = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-    for metal in order[order.index(bottom) + 1:order.index(top) + 1]:
-        via(drawing, cell, metal, x, y)
-
-
 def label(drawing, cell, metal, text, x, y, size=0.3):
     """A port: a pin shape and its text on the metal at x, y."""
     rect(drawing, cell, metal + ".pin", x - size / 2, y - size / 2, x + size / 2, y + size / 2)
