@@ -92,7 +92,7 @@ Run the whole sign-off over every corner and mismatch sample, as CI does:
 make check
 ```
 
-`make check` builds the layout, prints `signoff/pending`, runs `signoff run` on every configuration in `signoff/`, and fails unless the last line of each is `SIGNOFF PASS` or `SIGNOFF OPEN`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list. `signoff/pixel.toml` holds the rows of the specification on the extracted channel, `signoff/pixel_channel.toml` checks the whole drawing in DRC and LVS, and each block has a configuration of its own (`signoff/csa.toml` and so on) with DRC, LVS and one row on that block. The run took 7.3 min on 8 cores.
+`make check` builds the layout, prints `signoff/pending`, runs `signoff run` on every configuration in `signoff/`, and fails unless the last line of each is `SIGNOFF PASS` or `SIGNOFF OPEN`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list. `signoff/pixel.toml` holds the rows of the specification on the extracted channel, `signoff/pixel_channel.toml` checks the whole drawing in DRC and LVS, and each block has a configuration of its own (`signoff/csa.toml` and so on) with DRC, LVS and one row on that block. The run took 8.2 min on 8 cores in a fresh clone.
 
 Run each block's bench at the crossing corners, outside CI:
 
