@@ -21,14 +21,12 @@ done | xargs -P "$jobs" -n 2 sh -c '
 '
 
 # collect the figure lines
-failed=0
 for corner in $corners; do
   for bench in $benches; do
     log="$out/$bench.$corner.log"
     line=$(grep -E "^$bench $corner[ :]" "$log" || true)
     if [ -z "$line" ]; then
       echo "$bench $corner: no figures, see $log"
-      failed=1
     else
       echo "$line"
     fi

@@ -29,13 +29,6 @@ def block_ports(drawing, cell):
     return ports
 
 
-def up(drawing, cell, x, y, top="Metal3"):
-    """Vias from a Metal2 port up to the routing layer."""
-    via(drawing, cell, "Metal3", x, y)
-    if top == "Metal4":
-        via(drawing, cell, "Metal4", x, y)
-
-
 def route(drawing, cell, points, drop=(True, True)):
     """A wire through the points, Metal3 where it runs across and Metal4 where it runs along y.
 
