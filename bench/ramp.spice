@@ -1,11 +1,10 @@
 Krummenacher return and leakage absorption
 
-.param vdd=1.2 vddd=1.2 cd=50f ileak=0 q=0
+.param vdd=1.2 cd=50f ileak=0 q=0
 .param qe=1.602176634e-19 thit=0.5n
 
-* supplies and bias
+* supply and bias
 Vdda vdda 0 {vdd}
-Vddd vddd 0 {vddd}
 Xbias vbp vbn vkt vbl vdda 0 bias
 
 * sensor, leakage, injection capacitor and hit

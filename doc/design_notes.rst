@@ -134,8 +134,8 @@ Charge gain read across a clock edge
 
 Return ramp over mismatch
    The ``ramp`` bench runs the amplifier alone, with no clock, and takes the
-   steepest fall of the CSA output over any 12.5 ns after a 20 ke hit. It
-   read 124 e at ff_hot with the 2.4 nA tail, and 116 to 152 e over ten
+   steepest fall of the CSA output over consecutive 12.5 ns windows
+   after a 20 ke hit. It read 124 e at ff_hot with the 2.4 nA tail, and 116 to 152 e over ten
    mismatch samples. The ``recovery`` bench read 114 e for the same corner,
    because its charge gain (18.0 uV/e at ff_hot) still carries some of the
    phase switching, while the amplifier alone gives 16.8 uV/e. Three changes

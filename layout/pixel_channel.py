@@ -32,10 +32,10 @@ def block_ports(drawing, cell):
 def route(drawing, cell, points, drop=(True, True)):
     """A wire through the points, Metal3 where it runs across and Metal4 where it runs along y.
 
-    Both ends and every corner get the vias between the two layers, and each
-    end drops to the Metal2 port beneath it.
+    Both ends and every corner get the vias between the two layers. An end
+    drops to the Metal2 port beneath it unless drop says otherwise.
     """
-    for index, (start, end) in enumerate(zip(points, points[1:])):
+    for start, end in zip(points, points[1:]):
         layer = "Metal3" if abs(end[1] - start[1]) < 1e-6 else "Metal4"
         wire(drawing, cell, layer, [start, end], width=TRACK_WIDTH)
     for x, y in points[1:-1]:
