@@ -41,8 +41,8 @@ Results
 -------
 
 The figures below come from the extracted layout: the crossing configuration
-lists every drawn block and ``pixel_channel`` with its layout, as the
-sign-off does. They were made by one run of ``make crossings`` on this
+adds its corners to ``signoff/pixel.toml``, so it simulates the same
+extracted netlists as the sign-off. They were made by one run of ``make crossings`` on this
 revision. Each is the worst over the bench's own sweep where it has one (the
 loop bench's Cd of 0, 50 and 100 fF).
 
