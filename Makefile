@@ -3,13 +3,13 @@
 SHELL := bash
 
 CONFIG := signoff/pixel.toml
-DRAWN := follower csa bias feedback comparator phase_gen pixel_channel
+DRAWN := follower csa bias feedback comparator phase_gen injection pixel_channel
 CONFIGS := $(filter-out %.limits.toml %.corners.toml,$(wildcard signoff/*.toml))
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
-BENCHES := hits recovery rise noise loop threshold leakage power startup comparator bias follower
+BENCHES := hits recovery config rise noise loop threshold leakage power startup comparator bias follower logic_cells
 
-.PHONY: sim check crossings layout plots model lock clean
+.PHONY: sim check test crossings characterise layout plots model logic flow lock clean
 
 # run every bench once at the typical corner
 sim:
@@ -19,7 +19,7 @@ sim:
 	done
 
 # the whole sign-off of every configuration, every corner and mismatch sample
-check: layout
+check: test layout flow
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	@status=0; \
@@ -32,6 +32,14 @@ check: layout
 	done; \
 	exit $$status
 
+# RTL bench of the pixel logic in Icarus
+logic:
+	tb/run.sh
+
+# route the pixel logic into build/flow and refresh build/logic/pixel_logic.v and .spice
+flow:
+	flow/run.sh --update
+
 # each block's bench at the crossing corners, outside CI
 crossings:
 	crossings/run.sh
@@ -41,13 +49,22 @@ layout:
 	@mkdir -p build/gds
 	BLOCKS="$(DRAWN)" klayout -zz -r layout/build.py
 
-# picture of the drawn channel for the documents
+# datasheet curves from the characterisation runs, and the drawn channel
 plots: layout
 	GDS=build/gds/pixel_channel.gds PNG=doc/pixel_channel_layout.png WIDTH=700 klayout -zz -r layout/plot.py
+	python3 characterise/plots.py
 
-model:
-	@echo "model: the Python model is not built yet (see signoff/pending)" >&2
-	@exit 1
+# the Python model at the typical corner, through sign-off on the extracted channel
+model: layout
+	signoff sim $(CONFIG) model --corner tt --out build/model/tt
+
+# S-curve fitter and model tests
+test:
+	python3 -m pytest -q tests
+
+# characterisation sweeps for the datasheet, recorded in doc/characterisation.csv
+characterise: layout flow
+	python3 characterise/run.py
 
 lock:
 	signoff lock

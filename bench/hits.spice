@@ -3,7 +3,10 @@ Hits in adjacent crossings
 .param vdd=1.2 vddd=1.2 cd=50f ileak=0 vth=0.08
 .param q1=0 q2=0 q3=0 q4=0 q5=0 q6=0 q7=0 q8=0 q9=0
 .include netlist/pixel_channel.spice
+.include netlist/pixel.spice
+.include build/logic/pixel_logic.spice
 .include bench/channel_fixture.spice
+.include bench/pixel_dut.spice
 
 .control
 let qsearch = 600
@@ -13,7 +16,8 @@ let vth_hi = 0.2
 .include bench/vth_search.spice
 
 .control
-* run empty (reset), empty, 1 ke, 1 ke, then empty crossings
+* run empty (reset), empty, 1 ke, 1 ke, then empty crossings on the pixel
+alterparam top = 1
 alterparam q2 = 1000
 alterparam q3 = 1000
 reset

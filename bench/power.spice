@@ -3,7 +3,10 @@ Channel power at 40 MHz
 .param vdd=1.2 vddd=1.2 cd=50f ileak=0 vth=0.025
 .param q1=0 q2=0 q3=1000 q4=0 q5=0 q6=1000 q7=0 q8=0 q9=0
 .include netlist/pixel_channel.spice
+.include netlist/pixel.spice
+.include build/logic/pixel_logic.spice
 .include bench/channel_fixture.spice
+.include bench/pixel_dut.spice
 .include netlist/comparator.spice
 .include netlist/phase_gen.spice
 
@@ -16,9 +19,15 @@ Channel power at 40 MHz
 Vddd_phase vddd_phase 0 {vddd}
 Vddd_gate vddd_gate 0 {vddd}
 Vdda_copy vdda_copy 0 {vdd}
+.if (top == 1)
+Esf sf_copy 0 xpixel.xchannel.sf 0 1
+Evbp vbp_copy vdda_copy xpixel.xchannel.vbp vdda 1
+Evbn vbn_copy 0 xpixel.xchannel.vbn 0 1
+.else
 Esf sf_copy 0 xdut.sf 0 1
 Evbp vbp_copy vdda_copy xdut.vbp vdda 1
 Evbn vbn_copy 0 xdut.vbn 0 1
+.endif
 Xphase_copy clk clk_ff_copy az1_c az1_n_c az2_c az2_n_c step_c step_n_c vddd_phase 0 phase_gen
 Xcomparator_copy sf_copy vth az1_c az1_n_c az2_c az2_n_c step_c step_n_c decision_copy vbp_copy vbn_copy vdda_copy vddd_gate 0 comparator
 Xw_decision_copy decision_copy 0 cparasitic c=1f
@@ -34,7 +43,10 @@ let vth_hi = 0.2
 .include bench/vth_search.spice
 
 .control
-* average vdda and vddd over crossings 1 to 9, with 1 ke hits in 3 and 6
+* average vdda and vddd of the pixel over crossings 1 to 9, with 1 ke hits
+* in 3 and 6
+alterparam top = 1
+reset
 save hit vdda#branch vddd#branch vdda vddd vddd_phase#branch vddd_gate#branch
 tran 20p 250n 0 50p
 meas tran ia avg vdda#branch from=25n to=250n

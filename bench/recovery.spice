@@ -3,7 +3,10 @@ Recovery after a large hit
 .param vdd=1.2 vddd=1.2 cd=50f ileak=0 vth=0.08
 .param q1=0 q2=0 q3=0 q4=0 q5=0 q6=0 q7=0 q8=0 q9=0
 .include netlist/pixel_channel.spice
+.include netlist/pixel.spice
+.include build/logic/pixel_logic.spice
 .include bench/channel_fixture.spice
+.include bench/pixel_dut.spice
 
 * charge gain at the CSA output
 .control
@@ -26,11 +29,12 @@ let vth_hi = 0.2
 .include bench/vth_search.spice
 
 .control
-* run empty (reset), empty, 20 ke, 1 ke, then empty crossings
+* run empty (reset), empty, 20 ke, 1 ke, then empty crossings on the pixel
+alterparam top = 1
 alterparam q2 = 20000
 alterparam q3 = 1000
 reset
-save hit xdut.out
+save hit xpixel.xchannel.out
 tran 20p 6u 0 100p
 meas tran d0 find v(hit) at=26n
 meas tran d1 find v(hit) at=51n
@@ -58,8 +62,8 @@ repeat 235
   let t_end = 25n * (phase + 1)
   set t_start = "$&t_start"
   set t_end = "$&t_end"
-  meas tran out_start find v(xdut.out) at=$t_start
-  meas tran out_end find v(xdut.out) at=$t_end
+  meas tran out_start find v(xpixel.xchannel.out) at=$t_start
+  meas tran out_end find v(xpixel.xchannel.out) at=$t_end
   let fall = out_start - out_end
   if fall gt worst_fall
     let worst_fall = fall

@@ -4,6 +4,7 @@ Threshold at a fixed global vth
 .param q1=0 q2=0 q3=0 q4=0 q5=0 q6=0 q7=0 q8=0 q9=0
 .include netlist/pixel_channel.spice
 .include bench/channel_fixture.spice
+Xdut in cal clk rst_n vth hit vdda vddd 0 pixel_channel
 
 .control
 let q_lo = 100

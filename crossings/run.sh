@@ -4,7 +4,7 @@ set -uo pipefail
 cd "$(dirname "$0")/.."
 
 corners="ss_cold ff_hot_low ss_cold_passive_fast ff_hot_passive_slow"
-benches="${BENCHES:-comparator bias follower rise loop startup hits recovery}"
+benches="${BENCHES:-comparator bias follower injection rise loop startup hits recovery config}"
 jobs="${JOBS:-4}"
 out=build/crossings
 mkdir -p "$out"
