@@ -42,8 +42,12 @@ Results
 
 The figures below come from the extracted layout: the crossing configuration
 adds its corners to ``signoff/pixel.toml``, so it simulates the same
-extracted netlists as the sign-off. They were made by one run of ``make crossings`` on this
-revision. Each is the worst over the bench's own sweep where it has one (the
+extracted netlists as the sign-off. They were made by runs of ``make crossings`` on this
+revision. The ``injection``, ``config``, ``hits``, ``recovery`` and
+``comparator`` rows come from runs of those benches after the pixel's top
+was added, with the kit flip-flop of the ``comparator`` bench now simulated
+from its extracted layout. The other rows come from an earlier run, whose
+netlists those changes did not touch. Each is the worst over the bench's own sweep where it has one (the
 loop bench's Cd of 0, 50 and 100 fF).
 
 .. list-table::
@@ -65,10 +69,10 @@ loop bench's Cd of 0, 50 and 100 fF).
      - 0
      - 0
    * - ``recovery`` return ramp, e (steepest phase)
-     - 80.9 (209)
+     - 81.0 (206)
      - 86.6 (137)
      - 88.2 (169)
-     - 79.4 (157)
+     - 79.3 (156)
    * - ``rise`` rise time, ns
      - 8.83
      - 6.78
@@ -106,24 +110,44 @@ loop bench's Cd of 0, 50 and 100 fF).
      - 0.300 (0.856)
    * - ``comparator`` offset, mV
      - 1.32
-     - 3.19
+     - 3.13
      - 0.79
      - 2.61
    * - ``comparator`` decision time, ns (setup margin)
-     - 7.66 (3.46)
-     - 7.05 (4.04)
-     - 7.54 (3.58)
-     - 6.92 (4.15)
+     - 7.64 (3.48)
+     - 7.04 (4.05)
+     - 7.53 (3.59)
+     - 6.90 (4.16)
    * - ``comparator`` sampling window, ns
-     - 0.88
+     - 0.89
      - 0.53
      - 0.88
      - 0.36
    * - ``comparator`` ``az2`` switch, kOhm (stored zero moved, mV)
-     - 197 (0.069)
+     - 197 (0.070)
      - 12.7 (0.012)
      - 197 (0.127)
      - 6.7 (0.017)
+   * - ``injection`` charge ratio, worst of 1000 e and 0.2 V
+     - 1.0002
+     - 1.0001
+     - 1.0002
+     - 1.0001
+   * - ``injection`` settling, ns
+     - 0.73
+     - 0.60
+     - 0.68
+     - 0.58
+   * - ``injection`` charge while disabled, e
+     - 0.0001
+     - 0.017
+     - 0.0001
+     - 0.017
+   * - ``config`` masked and injection errors
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
 
 Every block works at every crossing, and no row of the specification is
 missed there. Two figures sit at the edge of a budget of the plan rather

@@ -248,3 +248,79 @@ Compare-phase operating point at Cd 0
    failed (-1000 deg). The held comparator load now gives ngspice the held
    voltages of ``a`` and ``b`` as a ``.nodeset``, and the point converges at
    every corner (65.3 deg at ss_cold, Cd 0).
+
+Power read at the last search point
+   ``power`` ran its ten crossings straight after the ``vth`` search with no
+   ``reset``, so the run kept the last bisection point's ``vth`` and its
+   600 e hit in the first crossing, and read 24.54 uW at tt. The pattern run
+   now resets onto the found ``vth`` and the whole pixel, and reads 24.51 uW
+   with the logic included.
+
+Pixel under test
+   With the ``pixel`` and ``pixel_channel`` instances in one ``.if`` block
+   of the channel fixture, the benches that never include ``pixel`` stopped
+   with an unknown subcircuit even when the other branch was taken, because
+   ngspice expands both. The switch now sits in ``bench/pixel_dut.spice``,
+   which only the benches with a pattern run on ``pixel`` include. Probes
+   inside the channel of the pixel are written ``xpixel.xchannel.NET``. With
+   the pixel instance named ``Xdut``, sign-off took ``xdut`` for the drawn
+   channel and rewrote ``xdut.xchannel.sf`` to ``xdut.xchannel_sf``, a node
+   that does not exist, and ``power`` failed its operating point.
+
+Model
+-----
+
+Signal at the decision
+   The first model took the follower's peak as the signal and was about
+   90 e away from the transistor bisection at tt. Three causes were found
+   with its block decks and a run of the whole channel. The comparator lags
+   the follower by about 3.2 ns, so the decision sees only 0.64 of the peak,
+   and the model's comparator deck is now driven with the amplifier's own
+   pulse shape. The channel's wiring couples the ``az1``, ``az2`` and
+   ``step`` lines onto the comparator's floating node, about 75 e at tt (the
+   blocks alone switched at 526 e where the extracted channel switched at
+   602 e), so the model places every capacitor that the extracted channel
+   has beyond its blocks in its own decks. The decision gain depends on the
+   threshold, and extrapolating from a second ``vth`` of 25 mV left the
+   schematic case 96 e off, so the comparator deck now searches ``vth`` for
+   a 600 e hit directly. The agreement is 6.7 e at tt on the extracted
+   channel (``signoff sim signoff/pixel.toml model --corner tt``).
+
+Noise weighting at the decision
+   Weighting the follower's spectrum by the two-sample difference alone
+   gives 152 to 166 e at the decision and an occupancy at 600 e of 4e-5 to
+   1.5e-4. The flip-flop samples stage 2, whose response falls to 0.64 at
+   32 MHz, while the zero that ``az1`` stores keeps the follower's noise in
+   full. The model weights the spectrum by the held comparator's measured
+   response at the decision minus the stored sample, and adds the
+   comparator's own noise and kT/C of both zeros. Both figures are printed
+   (``sigma_decision_e`` and ``sigma_unfiltered_e``), and the occupancy row
+   judges the first.
+
+Pixel top
+---------
+
+Injection switch drawing
+   The first drawing of the injection switch placed its n-well tie beside
+   the NMOS pass device. The tie's PCell draws a buried layer that must
+   stay 1 um from other N+ diffusion, and DRC failed. The tie now sits above
+   the PMOS, its well joined to the PMOS well by one rectangle at least
+   0.62 um wide. A narrower strip under the tie's well had failed the
+   n-well width rule.
+
+Enable edges on the injection capacitor
+   A 1.2 V enable edge in 1 ns couples through the switches' overlap onto
+   ``cal``, and the held node of the ``injection`` bench sees a passing
+   34 to 89 e before the hold switch returns it (``edge_peak_e``). A wider
+   hold switch made the glitch larger at ss_cold, and a 0.15 um PMOS in the
+   transmission gate doubled it, because the PMOS's overlap charge partly
+   cancels the NMOS's. The net charge is under 0.02 e at every corner, so
+   the configuration must only change outside data taking, which the
+   datasheet states.
+
+Logic cells simulated from their schematics
+   With the pixel's logic in the pattern runs, the sign-off printed the
+   function rows as met on the schematic, because the logic's kit cells
+   were taken from the kit's SPICE netlists. The configuration now names
+   each of the logic's kit cells with the kit's SPICE and GDS, so that they
+   are simulated from their extracted layouts like the drawn blocks.

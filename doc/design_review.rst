@@ -43,8 +43,9 @@ First review
        disagreement fails a lone maximum.
      - high
      - ``ramp_e``, ``shift_e`` and ``agreement_e`` are printed as magnitudes.
-     - Covered: ``recovery`` and ``leakage`` benches. ``model`` later, with the
-       Python model and its tests.
+     - Covered: ``recovery``, ``leakage`` and ``model`` benches. The model's
+       tests take a model above and below the transistors and expect the same
+       ``agreement_e``.
    * - 4
      - A strong-inversion reference gives a 3.2 nA tail and a 138 e return
        ramp at ff_hot.
@@ -61,7 +62,13 @@ First review
      - The model weights the ``.noise`` spectrum by the two-sample difference
        and adds kT/C; the CSA input branch runs at 6 uA in the plan (4 uA
        in the design, see the design notes).
-     - Later: the Python model and its tests.
+     - Covered: the ``model`` bench prints ``sigma_decision_e`` beside its
+       ``enc_e``, with the single-sample figure ``sigma_unfiltered_e`` and
+       ``ktc_e`` apart, and the project's ``noise_occupancy`` row holds the
+       occupancy at 600 e under 1e-6 at every corner. The model's tests check
+       that a white spectrum gives the square root of 2 and that a garbled or
+       negative spectrum fails. The planted fault
+       ``follower_filter_missing`` moves the occupancy past the row.
    * - 6
      - The compensation loop's gain is near one at DC and never crosses 0 dB,
        so its margin is undefined.
@@ -77,7 +84,8 @@ First review
        CMOS switch and half-size dummies; hits arrive 1.5 ns into the compare
        phase.
      - Covered: ``comparator`` bench (``offset_mv``, ``offset_e``,
-       ``vth_600_mv``). ``model_agreement`` later.
+       ``vth_600_mv``), and the ``model_agreement`` row, for which the model
+       takes the offset from its own comparator deck.
    * - 8
      - The Cth plate's step kicks the follower output near the 10 % level of
        a 750 e signal.
@@ -107,13 +115,17 @@ First review
      - medium
      - Function rows stand at Cd 50 fF; the datasheet shows threshold and
        timing over Cd 0 to 100 fF.
-     - Later: characterisation run for the datasheet.
+     - Covered: ``make characterise`` runs ``threshold`` at Cd 0, 50 and
+       100 fF and ``hits`` at Cd 0 and 100 fF at tt and ss_cold, and the ENC
+       over Cd 0 to 100 fF at every corner. Its results, failures included,
+       are in ``doc/characterisation.csv`` and the datasheet.
    * - 12
      - Bisection benches on extracted netlists approach the CI time target.
      - medium
      - Brackets bounded near the expected switching point, nine to twelve
        samples each.
-     - Later: wall times read from the sign-off logs once the core is drawn.
+     - Covered: the wall time of the whole CI run on the extracted channel is
+       given in the README.
    * - 13
      - Delay cells and the flip-flop clock switch about 140 fF at 40 MHz.
      - low
@@ -152,7 +164,15 @@ Second review
      - Constrain the decision input by the comparator's earliest fall against
        ``clk_ff`` at each corner, and simulate the routed netlist with its
        clock buffers.
-     - Later: logic and flow. Listed in ``signoff/pending``.
+     - Closed by the design: the decision flip-flop stays the kit cell inside
+       the drawn channel, clocked by ``clk_ff`` from the phase generator, so
+       no routed clock tree stands between the comparator and its sampling
+       edge. The routed ``pixel_logic`` only gates ``hit`` into ``hit_out``,
+       a combinational path that the flow times against a virtual
+       ``clk_ff`` (``flow_setup_slack`` and ``flow_hold_slack`` rows). The
+       transistor runs use the Yosys netlist of the flow, whose kit cells are
+       simulated from the kit's own layouts. The routed netlist's port and
+       hold buffers are not simulated at transistor level.
    * - 3
      - A dead reference leaves its outputs at their own final values, so a
        voltage-based settling time reads near zero.
@@ -204,8 +224,10 @@ Review of the revised plan
      - medium
      - Bisections run on ``pixel_channel``, and only the final pattern runs
        instantiate ``pixel``. CI is budgeted at 20 min.
-     - Later: the logic part. The wall time of each bench is read from the
-       sign-off logs after each landing.
+     - Covered: the searches of ``hits``, ``recovery``, ``power`` and
+       ``config`` run on ``pixel_channel`` and their pattern runs on
+       ``pixel`` (``bench/pixel_dut.spice`` switches between the two). The
+       wall time of the whole CI run is given in the README.
    * - 16
      - With the ``and2`` in a far logic row, 4 fF on ``out2`` costs about
        1 ns at ss_cold and the second 1 ke hit of the ``hits`` row is lost.
