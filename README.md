@@ -1,6 +1,8 @@
 # pohja-pixel
 
-pohja-pixel is one readout channel of a hybrid pixel detector chip in IHP SG13G2, on 1.2 V sg13_lv devices. A charge-sensitive amplifier with a regulated cascode integrates the electrons of a hit, a Krummenacher network returns its output at a constant current and absorbs the sensor leakage, and a source follower drives an AC-coupled two-stage comparator. The comparator stores a new zero in every 12.5 ns reset phase and compares in the 12.5 ns compare phase after a capacitive threshold step, so the channel has no dead time at the 40 MHz crossing clock. The kit flip-flop latches each crossing's decision. A self-biased reference in weak inversion biases the channel.
+pohja-pixel is one readout channel of a hybrid pixel detector chip in IHP SG13G2, on 1.2 V sg13_lv devices. A charge-sensitive amplifier with a regulated cascode integrates the electrons of a hit, a Krummenacher network returns its output at a constant current and absorbs the sensor leakage, and a source follower drives an AC-coupled two-stage comparator. The comparator stores a new zero in every 12.5 ns reset phase and compares in the 12.5 ns compare phase after a capacitive threshold step, so the channel has no dead time at the 40 MHz crossing clock. The kit flip-flop latches each crossing's decision. A self-biased reference in weak inversion biases the channel. Each pixel adds a two-bit configuration register in synthesised logic, which masks its hits or connects the chip's calibration line to its injection capacitor through an analog switch.
+
+The datasheet, `doc/datasheet.rst`, gives the ports, the operating conditions, the results and the main curves.
 
 ```
  sensor    cal                                              clk   rst_n
@@ -14,27 +16,50 @@ pohja-pixel is one readout channel of a hybrid pixel detector chip in IHP SG13G2
 
 ## Results
 
-Every figure below comes from the extracted layout. The whole channel is drawn by the scripts in `layout/`, clean in DRC and LVS, and every channel bench simulates the Magic extraction of `pixel_channel`, with every device, junction and coupling capacitance between blocks. Block benches simulate the extraction of the blocks that they hold. Noise figures are estimates from `.noise`, since ngspice devices are silent in transient.
+Figures for the transistors come from the extracted layout. The whole channel and the injection switch are drawn by the scripts in `layout/`, clean in DRC and LVS, and every channel bench simulates their Magic extraction, with every device, junction and coupling capacitance between blocks. The kit cells of the pixel's logic are simulated from the kit's own layouts, extracted. Noise figures are estimates from `.noise`, since ngspice devices are silent in transient.
 
 The worst figures over the three corners (tt 1.2 V 27 C, ss_cold 1.08 V -30 C, ff_hot 1.32 V 60 C) come from one run of `make check` on this revision, which leaves them in `build/signoff/pixel/spec/table.md`.
 
-| Row | Limit | Worst figure | Where |
+| Row | Limit | Worst figure | Where | Source |
+|---|---|---|---|---|
+| 1 ke hits in adjacent crossings, empty crossings silent, 600 e threshold | 0 errors | 0 errors | every corner | extracted |
+| 1 ke hit in the crossing after a 20 ke hit | 0 errors | 0 errors | tt | extracted |
+| Krummenacher return ramp, steepest compare phase | 130 e | RAMP | ff_hot | extracted |
+| Rise time, 10 to 90 %, 750 e, Cd 50 fF | 10 ns | RISE | ss_cold | extracted |
+| ENC, 1 MHz to 1 GHz at the follower output, Cd 50 fF | 120 e rms (stretch 90) | ENC | ff_hot | extracted |
+| Phase margin of the amplifier loop, Cd 0 to 100 fF | 55 deg | PMA | ff_hot, Cd 0 | extracted |
+| Phase margin of the compensation loop, Cd 0 to 100 fF | 55 deg | PMC | ss_cold, Cd 100 fF | extracted |
+| Threshold dispersion, 30 mismatch samples | 90 e rms (stretch 50) | DISP | tt | extracted |
+| Threshold shift with 0.5 nA leakage at 60 C | 100 e | SHIFT | ss_cold process and supply at 60 C | extracted |
+| Power at 40 MHz, 600 e threshold | 25 uW | POWER | tt | extracted |
+| Bias settled after the end of a 1 us supply ramp | 2 us | START | ss_cold | extracted |
+| Model S-curve 50 % point against the noiseless switching charge | 40 e | AGREE | tt | model and extracted |
+| Logic testbench failures and unknown outputs after reset | 0 | 0 | RTL in Icarus | logic |
+| Setup slack of the routed logic, slow and fast, 5 % derate | 0 ns | SETUP | slow | routed |
+| Hold slack of the routed logic, slow and fast, 5 % derate | 0 ns | HOLD | fast | routed |
+| Routing and antenna violations of the routed logic | 0 | 0 | | routed |
+
+The stretch ENC row is met at every corner, and the stretch dispersion row is missed (DISP against 50 e).
+
+The project adds rows of its own.
+
+| Row | Limit | Worst figure | Source |
 |---|---|---|---|
-| 1 ke hits in adjacent crossings, empty crossings silent, 600 e threshold | 0 errors | 0 errors | every corner |
-| 1 ke hit in the crossing after a 20 ke hit | 0 errors | 0 errors | tt |
-| Krummenacher return ramp, steepest compare phase | 130 e | 89.5 e | ff_hot |
-| Rise time, 10 to 90 %, 750 e, Cd 50 fF | 10 ns | 8.83 ns | ss_cold |
-| ENC, 1 MHz to 1 GHz at the follower output, Cd 50 fF | 120 e rms (stretch 90) | 85.5 e rms | ff_hot |
-| Phase margin of the amplifier loop, Cd 0 to 100 fF | 55 deg | 63.2 deg | ff_hot, Cd 0 |
-| Phase margin of the compensation loop, Cd 0 to 100 fF | 55 deg | 164.2 deg | ss_cold, Cd 100 fF |
-| Threshold dispersion, 30 mismatch samples | 90 e rms (stretch 50) | 63.2 e rms | tt |
-| Threshold shift with 0.5 nA leakage at 60 C | 100 e | 7.3 e | ss_cold process and supply at 60 C |
-| Power at 40 MHz, 600 e threshold | 25 uW | 24.54 uW | tt |
-| Bias settled after the end of a 1 us supply ramp | 2 us | 1.71 us | ss_cold |
+| Return ramp of the amplifier alone, 20 mismatch samples at ff_hot | 130 e | RAMPMM | extracted |
+| CSA baseline shift with 0.5 nA at 60 C, 20 samples at ss | 50 mV | LEAKMM | extracted |
+| Bias core current at the end of the start-up run | 0.1 uA or more | met | extracted |
+| Noise occupancy per crossing at 600 e, every corner | 1e-6 | OCC | model |
+| Masked pixel reports none of its 1 ke hits, every corner | 0 errors | 0 errors | extracted |
+| Enabled pixel reports a 1 ke step on `cal`, disabled one nothing, every corner | 0 errors | 0 errors | extracted |
+| Synthesised logic on the kit's transistor cells, every corner | 0 errors | 0 errors | kit layouts |
 
-The stretch ENC row is met at every corner, and the stretch dispersion row is missed (63.2 e against 50 e). The project adds rows of its own that hold the return ramp and the leakage absorption over 20 mismatch samples on a short bench of the amplifier alone (`ramp`), where the ramp reaches 119.7 e at ff_hot and the CSA baseline moves by 29.2 mV at most with 0.5 nA of leakage at 60 C.
+At tt the pixel draws POWERA uW from `vdda` and POWERD uW from `vddd`. Of the logic supply, the phase generator takes PHASE uW and the comparator's `and2` GATE uW, and the flip-flop, the pixel's logic and the top-level phase wiring take the other REST uW (`power`). The `hits` bench sets the 600 e switching point at a `vth` of VTHTT mV at tt, VTHSS mV at ss_cold and VTHFF mV at ff_hot.
 
-At tt the channel draws 12.66 uW from `vdda` and 11.88 uW from `vddd`. Of the logic supply, the phase generator takes 5.50 uW and the comparator's `and2` 4.03 uW, and the flip-flop with the top-level phase wiring takes the other 2.35 uW (`power`). The `hits` bench sets the 600 e switching point at a `vth` of 21.3 mV at tt, 12.7 mV at ss_cold and 27.5 mV at ff_hot.
+The model (`model/`) takes its parameters from its own runs of the extracted blocks at each corner and gives these figures (`make characterise`, which runs the `model` bench at each corner).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+MODELTABLE
 
 The block benches give these figures at tt, each from one run of `signoff sim signoff/pixel.toml BENCH --corner tt` on the extracted blocks.
 
@@ -51,33 +76,47 @@ The block benches give these figures at tt, each from one run of `signoff sim si
 | bias | CSA baseline `vbl` | 0.503 V |
 | follower | gain, output level, time constant | 0.852, 0.217 V, 3.25 ns |
 
+The comparator bench drives the comparator alone with a bench source that ramps to the follower's full step in 4 ns, so its `vth` for 600 e is higher than that of the whole channel, whose signal at the decision is only part of the follower's peak.
+
+The injection switch (`signoff/injection.toml`) passes 1000 e within 0.01 % and settles in INJSETTLE ns at worst, and leaks less than 0.02 e when disabled, on its extracted layout. The pixel's logic synthesises to two `sg13g2_dfrbpq_1`, a `nor2b_2`, an `inv_1` and a `buf_1`, and the flow routes it on a block of about 29 x 29 um.
+
 The drawn channel measures 68.0 x 93.3 um (6344 um2), most of it the bias block with its two long poly resistors. `doc/pixel_channel_layout.png` shows it, made by `make plots` from the built GDS.
 
 Each block was also run outside CI at the crossings that the specification's ranges allow (slow devices and cold, fast devices and hot at the low supply, and the passives at the opposite corner from the transistors). `doc/crossings.rst` records the command and the results.
 
-The Python model, the pixel's logic and its flow, and the datasheet are not built yet. Every row or part that is missed or not built is listed in `signoff/pending`, and `doc/design_notes.rst` keeps the design failures met so far.
+Every row or part that is missed or not built is listed in `signoff/pending`, and `doc/design_notes.rst` keeps the design failures met so far.
 
 ## Ports
+
+The product's top is `pixel` (`netlist/pixel.spice`), which holds `pixel_channel`, the `injection` switch and the logic's netlist.
 
 | Port | Direction | Function |
 |---|---|---|
 | `in` | input | sensor bump, electrons are collected here |
-| `cal` | input | test pulse, through the 11 fF injection capacitor |
+| `cal` | input | global calibration line, passed to the 11 fF injection capacitor when injection is enabled |
 | `clk` | input | 40 MHz crossing clock, high for the reset phase |
-| `rst_n` | input | decision flip-flop reset, active low |
+| `rst_n` | input | reset of the decision flip-flop and the configuration, active low |
 | `vth` | input | global threshold voltage for the capacitive step |
-| `hit` | output | decision of the previous crossing, high for a hit |
+| `cfg_clk` | input | configuration shift clock |
+| `cfg_in`, `cfg_out` | input, output | configuration chain |
+| `hit` | output | decision of the previous crossing, high for a hit, low when masked |
 | `vdda`, `vddd` | supply | analog and logic supplies, 1.08 to 1.32 V |
 | `vss` | supply | ground |
 
 ## Setting up
 
-You need ngspice 45, KLayout with its Python module, Magic and Netgen, the IHP SG13G2 kit under `PDK_ROOT`, GNU make, and the sign-off command `signoff`, which the project needs and does not contain. The kit's PCells, standard-cell layouts and transistor netlists and its ngspice models are used as installed.
+You need ngspice 45, KLayout with its Python module, Magic and Netgen, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with NumPy and pytest (matplotlib for `make plots`), the IHP SG13G2 kit under `PDK_ROOT`, GNU make, and the sign-off command `signoff`, which the project needs and does not contain. The kit's PCells, standard-cell layouts and transistor netlists, its ngspice models and its OpenROAD platform are used as installed.
 
 Build the GDS of every drawn block and of the whole channel into `build/gds/`:
 
 ```
 make layout
+```
+
+Route the pixel's logic with the kit's OpenROAD flow into `build/flow/`, and write its Yosys netlist as SPICE into `build/logic/`, where the transistor benches find it:
+
+```
+make flow
 ```
 
 Run every bench of the channel once at the typical corner and print its figures:
@@ -86,13 +125,28 @@ Run every bench of the channel once at the typical corner and print its figures:
 make sim
 ```
 
-Run the whole sign-off over every corner and mismatch sample, as CI does:
+Run the model at the typical corner, the logic's RTL testbench, and the tests of the S-curve fitter and the model:
+
+```
+make model
+make logic
+make test
+```
+
+Run the tests and the whole sign-off over every corner and mismatch sample, as CI does. This is the project's test command:
 
 ```
 make check
 ```
 
-`make check` builds the layout, prints `signoff/pending`, runs `signoff run` on every configuration in `signoff/`, and fails unless the last line of each is `SIGNOFF PASS` or `SIGNOFF OPEN`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list. `signoff/pixel.toml` holds the rows of the specification on the extracted channel, `signoff/pixel_channel.toml` checks the whole drawing in DRC and LVS, and each block has a configuration of its own (`signoff/csa.toml` and so on) with DRC, LVS and one row on that block. The run took 8.2 min on 8 cores in a fresh clone.
+`make check` runs the pytest cases, builds the layout and the flow, prints `signoff/pending`, runs `signoff run` on every configuration in `signoff/`, and fails unless the last line of each is `SIGNOFF PASS` or `SIGNOFF OPEN`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list. `signoff/pixel.toml` holds the rows of the specification on the extracted channel with the model, the logic and the flow, `signoff/pixel_channel.toml` checks the whole drawing in DRC and LVS, and each drawn block has a configuration of its own (`signoff/csa.toml` and so on) with DRC, LVS and rows on that block. CITIME
+
+Run the characterisation sweeps for the datasheet (ENC over Cd 0 to 100 fF, the threshold over Cd, temperature and supply, the model at each corner and a hit's waveform), which record every point in `doc/characterisation.csv`, failures too, and then draw the curves:
+
+```
+make characterise
+make plots
+```
 
 Run each block's bench at the crossing corners, outside CI:
 
@@ -104,10 +158,13 @@ make crossings
 
 | Folder | Contents |
 |---|---|
-| `netlist/` | one SPICE subcircuit a file, `pixel_channel.spice` above the leaves |
+| `netlist/` | one SPICE subcircuit a file, `pixel_channel.spice` above the analog leaves and `pixel.spice` at the top |
 | `layout/` | klayout.db drawing scripts, one a block and one for the channel |
 | `bench/` | ngspice testbenches |
+| `model/` | the Python model, its decks and the S-curve fitter |
+| `rtl/`, `tb/`, `flow/` | the pixel's logic, its Icarus testbench and its OpenROAD flow |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `characterise/` | characterisation sweeps and the datasheet's plots |
 | `crossings/` | configuration and script of the crossing runs |
-| `tests/faults/` | planted faults, each a deliberate test bug applied to a copy |
-| `doc/` | design review table, design notes, crossing runs and the layout picture |
+| `tests/` | pytest cases, their inputs in `tests/cases/`, and planted faults in `tests/faults/`, each a deliberate test bug applied to a copy |
+| `doc/` | datasheet, design review table, design notes, crossing runs, characterisation results and plots |
