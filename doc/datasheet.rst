@@ -134,7 +134,7 @@ of the supply ramp.
 Results
 -------
 
-The figures come from the sign-off runs (``make check``), which simulate the
+The figures come from one run of ``make check`` on this revision, which simulates the
 Magic extraction of the drawn channel and of the injection switch, with the
 logic's kit cells extracted from the kit's own layouts. The worst corner of
 tt (1.2 V, 27 C), ss_cold (1.08 V, -30 C) and ff_hot (1.32 V, 60 C) is
@@ -162,57 +162,57 @@ are silent in transient.
      - extracted
    * - Return ramp across one compare phase
      - 130 e
-     - RAMP
+     - 89.6 e
      - ff_hot
      - extracted
    * - Rise time, 10 to 90 %, 750 e, Cd 50 fF
      - 10 ns
-     - RISE
+     - 8.83 ns
      - ss_cold
      - extracted
    * - ENC at Cd 50 fF, 1 MHz to 1 GHz
      - 120 e rms
-     - ENC
+     - 85.5 e rms
      - ff_hot
      - extracted
    * - Phase margin, amplifier loop, Cd 0 to 100 fF
      - 55 deg
-     - PMA
+     - 63.2 deg
      - ff_hot
      - extracted
    * - Phase margin, compensation loop, Cd 0 to 100 fF
      - 55 deg
-     - PMC
+     - 164.2 deg
      - ss_cold
      - extracted
    * - Threshold dispersion, 30 mismatch samples
      - 90 e rms
-     - DISP
+     - 63.2 e rms
      - tt
      - extracted
    * - Threshold shift with 0.5 nA leakage at 60 C
      - 100 e
-     - SHIFT
+     - 7.3 e
      - ss_cold
      - extracted
    * - Power at 40 MHz, 600 e threshold
      - 25 uW
-     - POWER
+     - 24.51 uW
      - tt
      - extracted
    * - Bias settled after the supply ramp
      - 2 us
-     - START
+     - 1.71 us
      - ss_cold
      - extracted
    * - Model S-curve 50 % point against the transistor switching charge
      - 40 e
-     - AGREE
+     - 6.7 e
      - tt
      - model and extracted
    * - Noise occupancy per crossing at 600 e
      - 1e-6
-     - OCC
+     - 3.0e-7
      - ff_hot
      - model
    * - Masked pixel, 1 ke hits reported
@@ -232,7 +232,7 @@ are silent in transient.
      - Icarus
    * - Routed logic, setup and hold slack, slow and fast, 5 % derate
      - 0 ns
-     - SETUP, HOLD
+     - 3.90 ns, 0.137 ns
      - slow, fast
      - routed
    * - Routed logic, routing and antenna violations
@@ -472,7 +472,7 @@ routed block measures about 29 x 29 um with its own supply grid.
 Known limits
 ------------
 
-- The stretch dispersion row is missed (DISP against 50 e rms).
+- The stretch dispersion row is missed (63.2 e rms against 50 e rms).
 - The occupancy rests on the model's weighting at the decision. Weighting
   the follower's spectrum by the two-sample difference alone, with no
   response of the comparator, gives 152 to 165 e over the corners and an

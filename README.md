@@ -24,42 +24,51 @@ The worst figures over the three corners (tt 1.2 V 27 C, ss_cold 1.08 V -30 C, f
 |---|---|---|---|---|
 | 1 ke hits in adjacent crossings, empty crossings silent, 600 e threshold | 0 errors | 0 errors | every corner | extracted |
 | 1 ke hit in the crossing after a 20 ke hit | 0 errors | 0 errors | tt | extracted |
-| Krummenacher return ramp, steepest compare phase | 130 e | RAMP | ff_hot | extracted |
-| Rise time, 10 to 90 %, 750 e, Cd 50 fF | 10 ns | RISE | ss_cold | extracted |
-| ENC, 1 MHz to 1 GHz at the follower output, Cd 50 fF | 120 e rms (stretch 90) | ENC | ff_hot | extracted |
-| Phase margin of the amplifier loop, Cd 0 to 100 fF | 55 deg | PMA | ff_hot, Cd 0 | extracted |
-| Phase margin of the compensation loop, Cd 0 to 100 fF | 55 deg | PMC | ss_cold, Cd 100 fF | extracted |
-| Threshold dispersion, 30 mismatch samples | 90 e rms (stretch 50) | DISP | tt | extracted |
-| Threshold shift with 0.5 nA leakage at 60 C | 100 e | SHIFT | ss_cold process and supply at 60 C | extracted |
-| Power at 40 MHz, 600 e threshold | 25 uW | POWER | tt | extracted |
-| Bias settled after the end of a 1 us supply ramp | 2 us | START | ss_cold | extracted |
-| Model S-curve 50 % point against the noiseless switching charge | 40 e | AGREE | tt | model and extracted |
+| Krummenacher return ramp, steepest compare phase | 130 e | 89.6 e | ff_hot | extracted |
+| Rise time, 10 to 90 %, 750 e, Cd 50 fF | 10 ns | 8.83 ns | ss_cold | extracted |
+| ENC, 1 MHz to 1 GHz at the follower output, Cd 50 fF | 120 e rms (stretch 90) | 85.5 e rms | ff_hot | extracted |
+| Phase margin of the amplifier loop, Cd 0 to 100 fF | 55 deg | 63.2 deg | ff_hot, Cd 0 | extracted |
+| Phase margin of the compensation loop, Cd 0 to 100 fF | 55 deg | 164.2 deg | ss_cold, Cd 100 fF | extracted |
+| Threshold dispersion, 30 mismatch samples | 90 e rms (stretch 50) | 63.2 e rms | tt | extracted |
+| Threshold shift with 0.5 nA leakage at 60 C | 100 e | 7.3 e | ss_cold process and supply at 60 C | extracted |
+| Power at 40 MHz, 600 e threshold | 25 uW | 24.51 uW | tt | extracted |
+| Bias settled after the end of a 1 us supply ramp | 2 us | 1.71 us | ss_cold | extracted |
+| Model S-curve 50 % point against the noiseless switching charge | 40 e | 6.7 e | tt | model and extracted |
 | Logic testbench failures and unknown outputs after reset | 0 | 0 | RTL in Icarus | logic |
-| Setup slack of the routed logic, slow and fast, 5 % derate | 0 ns | SETUP | slow | routed |
-| Hold slack of the routed logic, slow and fast, 5 % derate | 0 ns | HOLD | fast | routed |
+| Setup slack of the routed logic, slow and fast, 5 % derate | 0 ns | 3.90 ns | slow | routed |
+| Hold slack of the routed logic, slow and fast, 5 % derate | 0 ns | 0.137 ns | fast | routed |
 | Routing and antenna violations of the routed logic | 0 | 0 | | routed |
 
-The stretch ENC row is met at every corner, and the stretch dispersion row is missed (DISP against 50 e).
+The stretch ENC row is met at every corner, and the stretch dispersion row is missed (63.2 e rms against 50 e).
 
 The project adds rows of its own.
 
 | Row | Limit | Worst figure | Source |
 |---|---|---|---|
-| Return ramp of the amplifier alone, 20 mismatch samples at ff_hot | 130 e | RAMPMM | extracted |
-| CSA baseline shift with 0.5 nA at 60 C, 20 samples at ss | 50 mV | LEAKMM | extracted |
+| Return ramp of the amplifier alone, 20 mismatch samples at ff_hot | 130 e | 119.7 e | extracted |
+| CSA baseline shift with 0.5 nA at 60 C, 20 samples at ss | 50 mV | 29.2 mV | extracted |
 | Bias core current at the end of the start-up run | 0.1 uA or more | met | extracted |
-| Noise occupancy per crossing at 600 e, every corner | 1e-6 | OCC | model |
+| Noise occupancy per crossing at 600 e, every corner | 1e-6 | 3.0e-7 | model |
 | Masked pixel reports none of its 1 ke hits, every corner | 0 errors | 0 errors | extracted |
 | Enabled pixel reports a 1 ke step on `cal`, disabled one nothing, every corner | 0 errors | 0 errors | extracted |
 | Synthesised logic on the kit's transistor cells, every corner | 0 errors | 0 errors | kit layouts |
 
-At tt the pixel draws POWERA uW from `vdda` and POWERD uW from `vddd`. Of the logic supply, the phase generator takes PHASE uW and the comparator's `and2` GATE uW, and the flip-flop, the pixel's logic and the top-level phase wiring take the other REST uW (`power`). The `hits` bench sets the 600 e switching point at a `vth` of VTHTT mV at tt, VTHSS mV at ss_cold and VTHFF mV at ff_hot.
+At tt the pixel draws 12.66 uW from `vdda` and 11.86 uW from `vddd`. Of the logic supply, the phase generator takes 5.50 uW and the comparator's `and2` 3.82 uW, and the flip-flop, the pixel's logic and the top-level phase wiring take the other 2.54 uW (`power`). The `hits` bench sets the 600 e switching point at a `vth` of 21.3 mV at tt, 12.7 mV at ss_cold and 27.5 mV at ff_hot.
 
 The model (`model/`) takes its parameters from its own runs of the extracted blocks at each corner and gives these figures (`make characterise`, which runs the `model` bench at each corner).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-MODELTABLE
+| ENC at Cd 50 fF, model fit (direct `.noise` integral) | 77.9 e (77.7) | 68.6 e (68.5) | 85.4 e (85.1) |
+| ENC terms: white series, 1/f series, parallel | 67.6, 23.4, 31.0 e | 59.9, 20.4, 26.5 e | 71.8, 26.3, 38.0 e |
+| amplifier input capacitance from the fit | 83.2 fF | 79.8 fF | 88.0 fF |
+| charge gain at the follower output, rise time | 12.83 uV/e, 7.26 ns | 12.07 uV/e, 8.69 ns | 13.93 uV/e, 6.29 ns |
+| share of the follower's peak seen at the decision | 0.64 | 0.54 | 0.72 |
+| threshold offset of the comparator | 59 e | 86 e | 145 e |
+| `vth` for a 600 e threshold | 20.9 mV | 12.4 mV | 27.0 mV |
+| noise at the decision (amplifier through the comparator, comparator, kT/C) | 112.1 e (93.9, 25.5, 55.6) | 103.2 e (81.3, 21.3, 59.9) | 120.2 e (105.4, 26.6, 51.2) |
+| noise occupancy per crossing at 600 e, against 1e-6 | 4.3e-8 | 3.0e-9 | 3.0e-7 |
+| transistor switching charge at the model's `vth`, agreement | 593.3 e, 6.7 e | not run (tt only) | not run (tt only) |
 
 The block benches give these figures at tt, each from one run of `signoff sim signoff/pixel.toml BENCH --corner tt` on the extracted blocks.
 
@@ -67,8 +76,8 @@ The block benches give these figures at tt, each from one run of `signoff sim si
 |---|---|---|
 | comparator | offset at a `vth` of zero | 1.79 mV (133 e) |
 | comparator | `vth` for a 600 e switching point | 47.0 mV |
-| comparator | decision time, 1 ke at a 600 e threshold | 7.12 ns after the hit starts |
-| comparator | margin to the flip-flop edge | 3.97 ns |
+| comparator | decision time, 1 ke at a 600 e threshold | 7.11 ns after the hit starts |
+| comparator | margin to the flip-flop edge | 3.98 ns |
 | comparator | flip-flop edge to the `and2` closing | 0.53 ns |
 | comparator | `az1` and `az2` switch resistance at the zero point | 5.4 kOhm, 16.9 kOhm |
 | bias | Krummenacher tail current | 1.91 nA |
@@ -78,7 +87,7 @@ The block benches give these figures at tt, each from one run of `signoff sim si
 
 The comparator bench drives the comparator alone with a bench source that ramps to the follower's full step in 4 ns, so its `vth` for 600 e is higher than that of the whole channel, whose signal at the decision is only part of the follower's peak.
 
-The injection switch (`signoff/injection.toml`) passes 1000 e within 0.01 % and settles in INJSETTLE ns at worst, and leaks less than 0.02 e when disabled, on its extracted layout. The pixel's logic synthesises to two `sg13g2_dfrbpq_1`, a `nor2b_2`, an `inv_1` and a `buf_1`, and the flow routes it on a block of about 29 x 29 um.
+The injection switch (`signoff/injection.toml`) passes 1000 e within 0.02 % and settles in 0.73 ns at worst, and leaks less than 0.02 e when disabled, on its extracted layout. The pixel's logic synthesises to two `sg13g2_dfrbpq_1`, a `nor2b_2`, an `inv_1` and a `buf_1`, and the flow routes it on a block of about 29 x 29 um.
 
 The drawn channel measures 68.0 x 93.3 um (6344 um2), most of it the bias block with its two long poly resistors. `doc/pixel_channel_layout.png` shows it, made by `make plots` from the built GDS.
 
@@ -139,7 +148,7 @@ Run the tests and the whole sign-off over every corner and mismatch sample, as C
 make check
 ```
 
-`make check` runs the pytest cases, builds the layout and the flow, prints `signoff/pending`, runs `signoff run` on every configuration in `signoff/`, and fails unless the last line of each is `SIGNOFF PASS` or `SIGNOFF OPEN`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list. `signoff/pixel.toml` holds the rows of the specification on the extracted channel with the model, the logic and the flow, `signoff/pixel_channel.toml` checks the whole drawing in DRC and LVS, and each drawn block has a configuration of its own (`signoff/csa.toml` and so on) with DRC, LVS and rows on that block. CITIME
+`make check` runs the pytest cases, builds the layout and the flow, prints `signoff/pending`, runs `signoff run` on every configuration in `signoff/`, and fails unless the last line of each is `SIGNOFF PASS` or `SIGNOFF OPEN`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list. `signoff/pixel.toml` holds the rows of the specification on the extracted channel with the model, the logic and the flow, `signoff/pixel_channel.toml` checks the whole drawing in DRC and LVS, and each drawn block has a configuration of its own (`signoff/csa.toml` and so on) with DRC, LVS and rows on that block. The run took 12.3 min on 8 cores in a fresh clone.
 
 Run the characterisation sweeps for the datasheet (ENC over Cd 0 to 100 fF, the threshold over Cd, temperature and supply, the model at each corner and a hit's waveform), which record every point in `doc/characterisation.csv`, failures too, and then draw the curves:
 
