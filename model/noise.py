@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import spice
+
 BOLTZMANN = 1.380649e-23
 
 
@@ -26,13 +28,7 @@ def read_spectrum(path):
             continue
         if len(fields) != 4:
             raise SpectrumError(f"{path}, line {number}: {len(fields)} fields where 4 were expected")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise SpectrumError(f"{path}, line {number}: a field is not a number") from None
-        if not all(math.isfinite(value) for value in values):
-            raise SpectrumError(f"{path}, line {number}: a field is not finite")
-        frequency, output, frequency_again, inputs = values
+        frequency, output, frequency_again, inputs = spice.numbers(fields, f"{path}, line {number}", SpectrumError)
         if frequency <= 0 or frequency != frequency_again:
             raise SpectrumError(f"{path}, line {number}: the frequencies {fields[0]} and {fields[2]} are not one positive value")
         if output < 0 or inputs <= 0:

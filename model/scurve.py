@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import spice
+
 SQRT2 = math.sqrt(2.0)
 NUMERIC = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
@@ -40,13 +42,7 @@ def read_scurve(path):
                     raise ScurveError(f"{path}, line {number}: a header row (charge, hits, trials) must come first")
                 header = row
                 continue
-            try:
-                values = [float(field) for field in row]
-            except ValueError:
-                raise ScurveError(f"{path}, line {number}: a field is not a number") from None
-            if not all(math.isfinite(value) for value in values):
-                raise ScurveError(f"{path}, line {number}: a field is not finite")
-            point_charge, point_hits, point_trials = values
+            point_charge, point_hits, point_trials = spice.numbers(row, f"{path}, line {number}", ScurveError)
             if point_trials <= 0 or point_hits < 0:
                 raise ScurveError(f"{path}, line {number}: trials must be positive and hits not negative")
             if point_hits > point_trials:

@@ -1,5 +1,6 @@
 # ngspice runs
 
+import math
 import os
 import re
 import subprocess
@@ -63,6 +64,17 @@ def expect(results, names, where):
     return [results[name] for name in names]
 
 
+def numbers(fields, where, error):
+    """Finite floats from the text fields of one line, or error naming where."""
+    try:
+        values = [float(field) for field in fields]
+    except ValueError:
+        raise error(f"{where}: a field is not a number") from None
+    if not all(math.isfinite(value) for value in values):
+        raise error(f"{where}: a field is not finite")
+    return values
+
+
 def read_table(path, columns):
     """Read a wrdata table of exactly the given column count."""
     path = Path(path)
@@ -75,13 +87,7 @@ def read_table(path, columns):
             continue
         if len(fields) != columns:
             raise SimulationError(f"{path}, line {number}: {len(fields)} columns where {columns} were expected")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise SimulationError(f"{path}, line {number}: a field is not a number") from None
+        rows.append(numbers(fields, f"{path}, line {number}", SimulationError))
     if not rows:
         raise SimulationError(f"{path}: no data")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise SimulationError(f"{path}: a value is not finite")
-    return table
+    return np.array(rows)
