@@ -45,9 +45,11 @@ crossings:
 	crossings/run.sh
 
 # GDS of every drawn block into build/gds
+# The kit's PCells write a fixed file name into the temporary folder, so each
+# build takes a folder of its own to avoid a race with a parallel build.
 layout:
 	@mkdir -p build/gds
-	BLOCKS="$(DRAWN)" klayout -zz -r layout/build.py
+	@tmp=$$(mktemp -d) && BLOCKS="$(DRAWN)" TMPDIR=$$tmp klayout -zz -r layout/build.py; status=$$?; rm -rf $$tmp; exit $$status
 
 # datasheet curves from the characterisation runs, and the drawn channel
 plots: layout

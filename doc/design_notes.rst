@@ -324,3 +324,14 @@ Logic cells simulated from their schematics
    were taken from the kit's SPICE netlists. The configuration now names
    each of the logic's kit cells with the kit's SPICE and GDS, so that they
    are simulated from their extracted layouts like the drawn blocks.
+
+Build
+-----
+
+Parallel layout builds
+   The planted faults ``startup_sense_wrong_node`` and
+   ``follower_filter_missing`` each rebuild the layout, and sign-off ran the
+   two builds at once. The kit's PCell library preprocesses its via code into
+   a fixed file name in the temporary folder and deletes it afterwards, so
+   one build found the file gone and failed, and the fault was not judged.
+   ``make layout`` now gives each build a temporary folder of its own.
