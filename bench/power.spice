@@ -53,8 +53,8 @@ meas tran ia avg vdda#branch from=25n to=250n
 meas tran id avg vddd#branch from=25n to=250n
 meas tran va find v(vdda) at=100n
 meas tran vd find v(vddd) at=100n
-meas tran d3 find v(hit) at=101n
-meas tran d6 find v(hit) at=176n
+meas tran d3 find v(hit) at=102.5n
+meas tran d6 find v(hit) at=177.5n
 let power_vdda_uw = -ia * va * 1e6
 let power_vddd_uw = -id * vd * 1e6
 let power_uw = power_vdda_uw + power_vddd_uw

@@ -51,10 +51,10 @@ set num_threads=1
 alterparam vth = @VTH_HI@
 reset
 save az1 clk_ff hit
-tran 20p 52n 0 50p
+tran 20p 53n 0 50p
 meas tran t_release when v(az1)=@HALF@ fall=1 td=30n
 meas tran t_edge when v(clk_ff)=@HALF@ rise=1 td=40n
-meas tran empty find v(hit) at=51n
+meas tran empty find v(hit) at=52.5n
 let dt_ns = (t_edge - t_release) * 1e9
 echo "result dt_ns = $&dt_ns"
 echo "result t_edge = $&t_edge"
@@ -70,8 +70,8 @@ repeat @STEPS@
   alterparam vth = $&mid
   reset
   save hit
-  tran 20p 52n 0 50p
-  meas tran decided find v(hit) at=51n
+  tran 20p 53n 0 50p
+  meas tran decided find v(hit) at=52.5n
   if decided gt @HALF@
     let lo = mid
   else
@@ -92,8 +92,8 @@ repeat @STEPS@
   alterparam astep = $&mid
   reset
   save hit
-  tran 20p 52n 0 50p
-  meas tran decided find v(hit) at=51n
+  tran 20p 53n 0 50p
+  meas tran decided find v(hit) at=52.5n
   if decided gt @HALF@
     let hi = mid
   else
@@ -113,8 +113,8 @@ repeat @STEPS@
   alterparam astep = $&mid
   reset
   save hit
-  tran 20p 52n 0 50p
-  meas tran decided find v(hit) at=51n
+  tran 20p 53n 0 50p
+  meas tran decided find v(hit) at=52.5n
   if decided gt @HALF@
     let hi = mid
   else
