@@ -37,8 +37,8 @@ Rcsa csa_src out 1k
 
 * follower, comparator, phases and decision flip-flop
 Xfollower out sf vbn vdda 0 follower
-Xphase clk clk_ff az1 az1_n az2 az2_n step step_n vddd 0 phase_gen
-Xcomparator sf vth az1 az1_n az2 az2_n step step_n decision vbp vbn vdda vddd 0 comparator
+Xphase clk clk_ff az1 az1_n az2 az2_n strobe_n vddd 0 phase_gen
+Xcomparator sf vth az1 az1_n az2 az2_n strobe_n vddd 0 decision vbp vbn vdda vddd 0 comparator
 Xlatch hit clk_ff decision rst_n vddd 0 sg13g2_dfrbpq_1
 
 * wiring of the channel beyond the blocks' own
@@ -47,13 +47,13 @@ Xlatch hit clk_ff decision rst_n vddd 0 sg13g2_dfrbpq_1
 .control
 set num_threads=1
 
-* time the release of az1 and the flip-flop edge in an empty crossing
+* time the release of az1 and the latch's strobe in an empty crossing
 alterparam vth = @VTH_HI@
 reset
-save az1 clk_ff hit
+save az1 strobe_n hit
 tran 20p 53n 0 50p
 meas tran t_release when v(az1)=@HALF@ fall=1 td=30n
-meas tran t_edge when v(clk_ff)=@HALF@ rise=1 td=40n
+meas tran t_edge when v(strobe_n)=@HALF@ fall=1 td=40n
 meas tran empty find v(hit) at=52.5n
 let dt_ns = (t_edge - t_release) * 1e9
 echo "result dt_ns = $&dt_ns"
