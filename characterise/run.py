@@ -11,6 +11,7 @@ import sys
 CONFIG = "characterise/pixel.toml"
 OUT = "build/characterise"
 RESULTS = "doc/characterisation.csv"
+STAMP = os.path.join(OUT, "swept")
 WORKERS = 2
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -108,6 +109,11 @@ def main():
         writer.writerow(["sweep", "bench", "corner", "setting", "figure", "value", "status"])
         writer.writerows(rows)
     print(f"characterise: wrote {RESULTS}, {len(rows)} points, {failures} failed", flush=True)
+
+    # mark the runs as made, for make plots
+    os.makedirs(OUT, exist_ok=True)
+    with open(STAMP, "w") as handle:
+        handle.write(f"{len(rows)} points, {failures} failed\n")
     return 1 if failures else 0
 
 

@@ -8,6 +8,7 @@ benches="${BENCHES:-comparator bias follower injection rise loop startup hits re
 jobs="${JOBS:-4}"
 out=build/crossings
 mkdir -p "$out"
+rm -f "$out"/*.status
 
 # run every bench at every crossing, a few at a time
 for corner in $corners; do
@@ -17,7 +18,9 @@ for corner in $corners; do
 done | xargs -P "$jobs" -n 2 sh -c '
   echo "crossings: $0 at $1"
   signoff sim crossings/pixel.toml "$0" --corner "$1" --out "build/crossings/$0.$1" > "build/crossings/$0.$1.log" 2>&1
-  echo "crossings: $0 at $1 exited $?"
+  status=$?
+  echo $status > "build/crossings/$0.$1.status"
+  echo "crossings: $0 at $1 exited $status"
 '
 
 # collect the figure lines
@@ -32,5 +35,18 @@ for corner in $corners; do
     fi
   done
 done | tee "$out/results.txt"
-grep -q "no figures" "$out/results.txt" && exit 1
+
+# fail on a run without figures or one that signoff sim failed
+for corner in $corners; do
+  for bench in $benches; do
+    status=$(cat "$out/$bench.$corner.status" 2>/dev/null || echo missing)
+    [ "$status" = 0 ] || echo "$bench $corner: signoff sim exit $status, see $out/$bench.$corner.log"
+  done
+done > "$out/failed.txt"
+cat "$out/failed.txt" >&2
+if grep -q "no figures" "$out/results.txt" || [ -s "$out/failed.txt" ]; then
+  echo "crossings: some runs failed" >&2
+  exit 1
+fi
+echo "crossings: every run passed"
 exit 0

@@ -1,8 +1,10 @@
 # S-curve fit
 
+import argparse
 import csv
 import math
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -23,6 +25,19 @@ def hit_probability(charge, mu, sigma):
     return 0.5 * (1.0 + np.vectorize(math.erf)((charge - mu) / (SQRT2 * sigma)))
 
 
+def decoded_lines(path):
+    """Lines of a text file, failing on the first that is not UTF-8."""
+    try:
+        data = path.read_bytes()
+    except OSError as error:
+        raise ScurveError(f"{path}: {(error.strerror or str(error)).lower()}") from None
+    for number, line in enumerate(data.splitlines(keepends=True), start=1):
+        try:
+            yield line.decode("utf-8-sig" if number == 1 else "utf-8")
+        except UnicodeDecodeError as error:
+            raise ScurveError(f"{path}, line {number}: byte 0x{line[error.start]:02x} is not UTF-8") from None
+
+
 def read_scurve(path):
     """Charge, hits and trials from a CSV file with a header row. Lines that
     begin with # are comments."""
@@ -31,26 +46,25 @@ def read_scurve(path):
         raise ScurveError(f"{path}: no such S-curve file")
     charge, hits, trials, lines = [], [], [], []
     header = None
-    with path.open(newline="") as stream:
-        for number, row in enumerate(csv.reader(stream), start=1):
-            if not row or not "".join(row).strip() or row[0].lstrip().startswith("#"):
-                continue
-            if len(row) != 3:
-                raise ScurveError(f"{path}, line {number}: {len(row)} columns where 3 (charge, hits, trials) were expected")
-            if header is None:
-                if NUMERIC.match(row[0].strip()):
-                    raise ScurveError(f"{path}, line {number}: a header row (charge, hits, trials) must come first")
-                header = row
-                continue
-            point_charge, point_hits, point_trials = spice.numbers(row, f"{path}, line {number}", ScurveError)
-            if point_trials <= 0 or point_hits < 0:
-                raise ScurveError(f"{path}, line {number}: trials must be positive and hits not negative")
-            if point_hits > point_trials:
-                raise ScurveError(f"{path}, line {number}: {row[1].strip()} hits in {row[2].strip()} trials")
-            charge.append(point_charge)
-            hits.append(point_hits)
-            trials.append(point_trials)
-            lines.append(number)
+    for number, row in enumerate(csv.reader(decoded_lines(path)), start=1):
+        if not row or not "".join(row).strip() or row[0].lstrip().startswith("#"):
+            continue
+        if len(row) != 3:
+            raise ScurveError(f"{path}, line {number}: {len(row)} columns where 3 (charge, hits, trials) were expected")
+        if header is None:
+            if NUMERIC.match(row[0].strip()):
+                raise ScurveError(f"{path}, line {number}: a header row (charge, hits, trials) must come first")
+            header = row
+            continue
+        point_charge, point_hits, point_trials = spice.numbers(row, f"{path}, line {number}", ScurveError)
+        if point_trials <= 0 or point_hits < 0:
+            raise ScurveError(f"{path}, line {number}: trials must be positive and hits not negative")
+        if point_hits > point_trials:
+            raise ScurveError(f"{path}, line {number}: {row[1].strip()} hits in {row[2].strip()} trials")
+        charge.append(point_charge)
+        hits.append(point_hits)
+        trials.append(point_trials)
+        lines.append(number)
     if header is None:
         raise ScurveError(f"{path}: no header row")
     if len(charge) < 3:
@@ -134,3 +148,29 @@ def model_points(mu, sigma, trials=1000, span=4.0, count=17):
     """Expected hits of the model's S-curve at evenly spaced charges."""
     charge = np.linspace(mu - span * sigma, mu + span * sigma, count)
     return charge, trials * hit_probability(charge, mu, sigma), np.full(count, float(trials))
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m model.scurve",
+        description="Fit a measured S-curve (CSV with a header row: charge in e, hits, trials) and print "
+                    "its 50 %% point and its width, the Gaussian sigma of the threshold noise, in electrons.")
+    parser.add_argument("file", help="S-curve file")
+    path = Path(parser.parse_args(arguments).file)
+
+    # read and fit the file
+    try:
+        charge, hits, trials, lines = read_scurve(path)
+        print(f"scurve: {path}, {len(charge)} points from {charge.min():g} to {charge.max():g} e", flush=True)
+        q50, width = fit_scurve(charge, hits, trials, source=str(path), lines=lines)
+    except ScurveError as error:
+        print(f"scurve: {error}", file=sys.stderr, flush=True)
+        return 1
+
+    print(f"q50_e = {q50:.6g}")
+    print(f"width_e = {width:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -5,11 +5,19 @@ set -u -o pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${SIGNOFF_DIR:-$root/build/logic}
 cells=${PDK_ROOT:-}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+strict=0
 
 fail() {
   echo "logic: $*" >&2
   exit 1
 }
+
+# Let --strict (make logic) exit 1 on any failure. Sign-off runs the bench
+# without it, so that its failures stand as a figure.
+if [ "${1:-}" = --strict ]; then
+  strict=1
+  shift
+fi
 
 # Take the RTL, or a gate-level netlist given as the argument
 # (build/logic/pixel_logic.v) on the kit's Verilog cell models.
@@ -42,5 +50,8 @@ status=${PIPESTATUS[0]}
 # report the summary
 summary=$(grep -E '^failures = [0-9]+$' "$work/pixel_logic_tb.log" | tail -n 1)
 [ -n "$summary" ] || fail "no summary line in $work/pixel_logic_tb.log"
-# A bench that ran exits 0, so that its failures stand as a figure.
 echo "logic: $summary"
+if [ $strict -eq 1 ] && [ "$summary" != "failures = 0" ]; then
+  fail "the bench failed, see $work/pixel_logic_tb.log"
+fi
+exit 0

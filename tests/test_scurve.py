@@ -50,6 +50,7 @@ def test_binomial_sample_stays_near_its_answer():
 
 @pytest.mark.parametrize("name, words", [
     ("scurve_not_numeric.csv", "line 5: a field is not a number"),
+    ("scurve_not_utf8.csv", "line 2: byte 0xb0 is not UTF-8"),
     ("scurve_columns.csv", "line 3: 4 columns"),
     ("scurve_hits_above.csv", "line 4: 1200 hits in 1000 trials"),
     ("scurve_two_points.csv", "line 3: 2 points"),

@@ -134,6 +134,8 @@ Run every bench of the channel once at the typical corner and print its figures:
 make sim
 ```
 
+Each target builds what it needs first, so `make sim` in a fresh clone draws the layout and runs the flow before its first bench. A GDS or netlist that is newer than its sources is reused. Every target stops and exits non-zero at the first bench that fails.
+
 Run the model at the typical corner, the logic's RTL testbench, and the tests of the S-curve fitter and the model:
 
 ```
@@ -141,6 +143,18 @@ make model
 make logic
 make test
 ```
+
+`make logic` exits non-zero when the testbench reports any failure. Under sign-off the same testbench prints its failures as the figure `failures = N` and exits 0, so that a failure is judged by its row.
+
+## Fitting a measured S-curve
+
+You can fit an S-curve measured on a chip or a tester from the command line:
+
+```
+python3 -m model.scurve tests/cases/scurve_600_110.csv
+```
+
+The file is a CSV file with a header row and the columns charge (e), hits and trials, one line a charge step. Lines that begin with `#` are comments. The command prints the 50 % point `q50_e` and the width `width_e`, which is the Gaussian sigma of the threshold noise, both in electrons. A file that cannot be read or fitted gives a message with the file name and the line, and exit status 1.
 
 Run the tests and the whole sign-off over every corner and mismatch sample, as CI does. This is the project's test command:
 
