@@ -191,3 +191,7 @@ make crossings
 | `crossings/` | configuration and script of the crossing runs |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, and planted faults in `tests/faults/`, each a deliberate test bug applied to a copy |
 | `doc/` | datasheet, design review table, design notes, crossing runs, characterisation results and plots |
+
+## Licence
+
+The project is licensed under the Apache License, Version 2.0, the licence of the IHP SG13G2 kit. `LICENSE` holds its full text.
