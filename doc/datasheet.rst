@@ -285,6 +285,32 @@ the margin is smallest, the noise at the decision is made of 105.4 e of
 amplifier noise seen through the comparator, 26.6 e of the comparator's own
 and 51.2 e of kT/C from the two zeros.
 
+A matrix with one global ``vth`` and no trim spreads its thresholds by the
+pixels' dispersion, so its average occupancy is that of a pixel whose noise
+is the noise at the decision and the dispersion added in quadrature. The
+table gives the average at the 63.2 e rms dispersion of the sign-off run and
+the largest dispersion that still holds the average at 1e-6. The project
+row ``matrix_occupancy`` asks for at least 70 e rms and is missed at tt and
+ff_hot. Source: model, parameters from the extracted blocks, one run of the
+``model`` bench at each corner on this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 30
+
+   * - Corner
+     - Matrix average at 63.2 e rms
+     - Dispersion allowed for 1e-6
+   * - tt
+     - 1.6e-6
+     - 58.1 e rms
+   * - ss_cold
+     - 3.5e-7
+     - 72.7 e rms
+   * - ff_hot
+     - 4.9e-6
+     - 38.7 e rms
+
 Curves
 ------
 
@@ -338,7 +364,9 @@ compare phase. The fall injects Cinj times V, 1000 e for 14.6 mV, as
 electrons. The rise injects the opposite charge, which moves the CSA output
 away from a hit and returns within a few microseconds. Repeating the pattern
 over a range of steps gives the calibration S-curve, whose 50 % point is the
-threshold and whose width is the noise at the decision. The ``config`` bench
+threshold and whose width is the noise at the decision. You can fit a
+measured S-curve with ``python3 -m model.scurve FILE``, as the README
+describes. The ``config`` bench
 runs one such pattern with a 1 ke step at every corner. Note that ``Cinj``
 follows the capacitor corner by about 10 %.
 

@@ -13,6 +13,7 @@ from . import decks, extraction, noise, scurve, spice, threshold
 DETECTORS = (0.0, 50e-15, 100e-15)
 NOMINAL_CD = 50e-15
 TARGET = 600.0
+OCCUPANCY_LIMIT = 1e-6
 AGREEMENT_CORNERS = ("tt",)
 ENC_GRID = np.linspace(0.0, 100e-15, 21)
 
@@ -187,11 +188,24 @@ def model(corner):
     figure("q50_e", q50)
     figure("occupancy_600", threshold.occupancy(TARGET, sigma))
 
+    # judge the matrix average over the spread of thresholds
+    allowed = threshold.dispersion_allowed(TARGET, sigma, OCCUPANCY_LIMIT)
+    if allowed is None:
+        say(f"the noise at the decision alone puts the occupancy at {TARGET:g} e over {OCCUPANCY_LIMIT:g}, "
+            "so no dispersion is allowed")
+        allowed = 0.0
+    figure("dispersion_allowed_e", allowed)
+    say(f"matrix average at the dispersion of the last sign-off run, {threshold.MEASURED_DISPERSION_E:g} e rms")
+    matrix = threshold.matrix_occupancy(TARGET, sigma, threshold.MEASURED_DISPERSION_E)
+    figure("occupancy_matrix_600", matrix)
+
     report = {
         "corner": corner.name,
         "source": f"model, parameters from ngspice decks of {source}",
         "vth_mv": vth_600 * 1e3,
         "sigma_decision_e": sigma,
+        "dispersion_allowed_e": allowed,
+        "occupancy_matrix_600": matrix,
         "scurve": {"charge_e": charge.tolist(), "probability": (hits / trials).tolist()},
         "enc": enc_table,
     }

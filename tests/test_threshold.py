@@ -42,3 +42,29 @@ def test_occupancy_known_values():
     assert threshold.occupancy(600.0, 100.0) == pytest.approx(9.866e-10, rel=1e-3)
     assert threshold.occupancy(600.0, 200.0) == pytest.approx(1.350e-3, rel=1e-3)
     assert threshold.occupancy(0.0, 100.0) == pytest.approx(0.5)
+
+
+def test_tail_point_of_one_in_a_million():
+    assert threshold.tail_point(1e-6) == pytest.approx(4.7534, abs=1e-4)
+    assert threshold.occupancy(threshold.tail_point(1e-6), 1.0) == pytest.approx(1e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("sigma, allowed", [(0.0, 126.22), (100.0, 77.02), (112.1, 58.02)])
+def test_dispersion_allowed_known_values(sigma, allowed):
+    assert threshold.dispersion_allowed(600.0, sigma, 1e-6) == pytest.approx(allowed, abs=0.05)
+
+
+def test_dispersion_allowed_meets_the_limit():
+    allowed = threshold.dispersion_allowed(600.0, 100.0, 1e-6)
+    assert threshold.matrix_occupancy(600.0, 100.0, allowed) == pytest.approx(1e-6, rel=1e-9)
+    assert threshold.matrix_occupancy(600.0, 100.0, 1.1 * allowed) > 2e-6
+
+
+def test_no_dispersion_allowed_over_the_limit():
+    assert threshold.dispersion_allowed(600.0, 130.0, 1e-6) is None
+    assert threshold.dispersion_allowed(600.0, 600.0 / threshold.tail_point(1e-6), 1e-6) is None
+
+
+def test_matrix_occupancy_at_the_measured_dispersion():
+    assert threshold.matrix_occupancy(600.0, 112.1, 63.2) == pytest.approx(1.56e-6, rel=0.01)
+    assert threshold.matrix_occupancy(600.0, 112.1, 0.0) == pytest.approx(threshold.occupancy(600.0, 112.1))

@@ -68,7 +68,11 @@ The model (`model/`) takes its parameters from its own runs of the extracted blo
 | `vth` for a 600 e threshold | 20.9 mV | 12.4 mV | 27.0 mV |
 | noise at the decision (amplifier through the comparator, comparator, kT/C) | 112.1 e (93.9, 25.5, 55.6) | 103.2 e (81.3, 21.3, 59.9) | 120.2 e (105.4, 26.6, 51.2) |
 | noise occupancy per crossing at 600 e, against 1e-6 | 4.3e-8 | 3.0e-9 | 3.0e-7 |
+| largest threshold dispersion for a matrix-average occupancy of 1e-6 at 600 e, against 70 e rms | 58.1 e | 72.7 e | 38.7 e |
+| matrix-average occupancy at 600 e with the 63.2 e rms dispersion of the sign-off run | 1.6e-6 | 3.5e-7 | 4.9e-6 |
 | transistor switching charge at the model's `vth`, agreement | 593.3 e, 6.7 e | not run (tt only) | not run (tt only) |
+
+The two matrix figures come from runs of `signoff sim signoff/pixel.toml model` at each corner on this revision, not yet from `make check`. A matrix with one global threshold averages its noise occupancy over the pixels' threshold dispersion, so the model adds the two in quadrature. The project row `matrix_occupancy` asks for at least 70 e rms of allowed dispersion at every corner and is missed at tt and ff_hot, so it stands in `signoff/pending` until the comparator's noise at the decision comes down. The dispersion that the model takes for the second figure is `MEASURED_DISPERSION_E` in `model/threshold.py`, which holds the `dispersion` row of the last sign-off run.
 
 The block benches give these figures at tt, each from one run of `signoff sim signoff/pixel.toml BENCH --corner tt` on the extracted blocks.
 
@@ -144,7 +148,7 @@ make logic
 make test
 ```
 
-`make logic` exits non-zero when the testbench reports any failure. Under sign-off the same testbench prints its failures as the figure `failures = N` and exits 0, so that a failure is judged by its row.
+`make model` exits non-zero while a row of the model misses, which today is the pending `matrix_occupancy` row. `make logic` exits non-zero when the testbench reports any failure. Under sign-off the same testbench prints its failures as the figure `failures = N` and exits 0, so that a failure is judged by its row.
 
 ## Fitting a measured S-curve
 
