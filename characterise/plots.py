@@ -115,6 +115,33 @@ def plot_threshold(rows):
     save(figure, "threshold_temp_supply.png")
 
 
+def plot_threshold_vth(rows):
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    fits = {(row["corner"], row["figure"]): float(row["value"]) for row in rows.get("threshold_vth_fit", [])}
+    for corner in CORNERS:
+        points = sorted((float(setting(row, "vth")) * 1e3, float(row["value"]))
+                        for row in rows.get("threshold_vth", []) if row["corner"] == corner)
+        if not points:
+            print(f"plots: no threshold_vth points at {corner}")
+            continue
+        if (corner, "slope_e_per_mv") in fits:
+            slope, offset = fits[(corner, "slope_e_per_mv")], fits[(corner, "offset_e")]
+            label = f"{corner}, {slope:.1f} e/mV, {offset:.0f} e at 0 mV"
+            span = [0.0, max(vth for vth, _ in points)]
+            axes.plot(span, [offset + slope * vth for vth in span], "-", color=COLOURS[corner], linewidth=1)
+        else:
+            label = f"{corner}, no fit"
+        axes.plot([vth for vth, _ in points], [q for _, q in points], "o", color=COLOURS[corner],
+                  markersize=4, label=label)
+    axes.axhline(600, color="black", linestyle=":", linewidth=1, label="600 e")
+    axes.set_xlabel("vth (mV)")
+    axes.set_ylabel("switching charge (e)")
+    axes.set_title("Threshold against vth, Cd 50 fF (extracted channel, threshold bench)", fontsize=10)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7, loc="upper left")
+    save(figure, "threshold_vth.png")
+
+
 def plot_transient():
     paths = glob.glob(os.path.join(OUT, "transient_tt", "spec", "transient", "*", "hit_transient.txt"))
     if len(paths) != 1:
@@ -145,6 +172,7 @@ def main():
     plot_scurves()
     plot_enc(rows)
     plot_threshold(rows)
+    plot_threshold_vth(rows)
     plot_transient()
     return 0
 

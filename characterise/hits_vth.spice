@@ -1,0 +1,30 @@
+Hits in adjacent crossings at a fixed vth
+
+.param vdd=1.2 vddd=1.2 cd=50f ileak=0 vth=0.0213
+.param q1=0 q2=0 q3=0 q4=0 q5=0 q6=0 q7=0 q8=0 q9=0
+.include netlist/pixel_channel.spice
+.include netlist/pixel.spice
+.include build/logic/pixel_logic.spice
+.include bench/channel_fixture.spice
+.include bench/pixel_dut.spice
+
+.control
+* run empty (reset), empty, 1 ke, 1 ke, then empty crossings on the pixel
+alterparam top = 1
+alterparam q2 = 1000
+alterparam q3 = 1000
+reset
+save hit
+tran 20p 152n 0 50p
+meas tran d0 find v(hit) at=26n
+meas tran d1 find v(hit) at=51n
+meas tran d2 find v(hit) at=76n
+meas tran d3 find v(hit) at=101n
+meas tran d4 find v(hit) at=126n
+meas tran d5 find v(hit) at=151n
+
+* count crossings reported wrongly
+let errors = (d0 gt 0.5) + (d1 gt 0.5) + (d2 lt 0.5) + (d3 lt 0.5) + (d4 gt 0.5) + (d5 gt 0.5)
+echo "errors = $&errors"
+.endc
+.end
