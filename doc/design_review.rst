@@ -238,3 +238,196 @@ Review of the revised plan
      - Covered: the drawn comparator, the ``adjacent_hits`` row at ss_cold on
        the extracted channel and the ``comparator`` bench's
        ``setup_margin_ns`` and ``window_ns``.
+
+Review of the drawn channel and of the plan for three comparators
+-----------------------------------------------------------------
+
+Once the whole channel was drawn and the model, the logic and the flow were
+in place, the netlists, benches and documents were read again, single
+benches were run on the extraction, and the README was followed from a
+fresh clone. The plan's sections on a comparator for three thresholds and
+on the flash converter were then checked by hand calculation against the
+specification and the landed netlists. Findings 17 to 21 concern the
+design, 22 and 23 the product, and 24 to 28 the plan for three comparators.
+No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - Stage 2 is zeroed at its own trip point and the ``and2`` input rests
+       just below its trip through the compare phase, so both draw static
+       current (about 5 uW from ``vdda`` in the comparator and 1 to 3.5 uW
+       in the ``and2``, with ``vth``). Over eight mismatch samples at tt the
+       pixel draws 23.2 to 25.7 uW, so about one pixel in five is over
+       25 uW, and three such comparators would need about 40 uW.
+     - high
+     - The gain after stage 1 comes from a clocked latch or another stage
+       without static current at rest, with every node at a rail outside
+       its transition. The budget at tt on the extracted layout is 2.5 uW
+       for the comparator, 3 uW for the phase generator and 18 uW for the
+       pixel.
+     - Later, with the comparator redesign (``comparator_redesign`` in
+       ``signoff/pending``): the ``power`` row, the project
+       row ``power_mismatch`` (every one of 20 mismatch samples at tt, at
+       one fixed ``vth``, under 25 uW) and the ``comparator`` bench's own
+       ``power_uw``. Today the ``power`` row alone covers it.
+   * - 18
+     - Without trim a matrix at one global 600 e threshold averages its
+       occupancy over the threshold dispersion. With 112 e of noise at the
+       decision and 63 e of dispersion, Q(600 / sqrt(112^2 + 63^2)) is
+       1.6e-6 at tt and about 5e-6 at ff_hot, against 3e-7 for a nominal
+       pixel.
+     - high
+     - Cut kT/C of the two zeros (51 to 60 e) to 35 e or less within the
+       follower's load, bring the noise at the decision to 105 e or less at
+       ff_hot, and work the dispersion toward 50 e.
+     - Covered: the project row ``matrix_occupancy`` on the model's
+       ``dispersion_allowed_e`` (at least 70 e rms at every corner), which
+       misses today and stands in ``signoff/pending``. The model also prints
+       the matrix average ``occupancy_matrix_600`` at the dispersion of the
+       last sign-off run.
+   * - 19
+     - The decision sees only 0.54 to 0.72 of the follower's peak, so the
+       threshold follows the chain's speed. At a fixed ``vth`` of 25 mV it
+       is 477, 688 and 919 e at Cd 0, 50 and 100 fF, and 873 and 563 e at
+       1.08 and 1.32 V, so a supply drop across a matrix moves the
+       thresholds.
+     - medium
+     - The strobe sits as late in the compare phase as the flip-flop allows,
+       and the datasheet gives the threshold against ``vth``, Cd, supply and
+       temperature with its slope.
+     - Covered: ``make characterise`` records the threshold at three
+       ``vth`` values with its slope and offset at every corner, and the
+       ``hits`` pattern at one fixed ``vth`` over 1.08, 1.2 and 1.32 V at
+       tt, beside the sweeps over Cd, temperature and supply.
+   * - 20
+     - After a 10 ns supply ramp at ss_cold the bias settles 2.06 us after
+       the ramp (``vbl`` last), over the 2 us limit. The bench ramps only
+       over 1 us, and its stand-in loads no longer match the channel (24 CSA
+       load fingers against 16).
+     - high
+     - The start-up kick stays on until the core nears its operating point.
+       The bench takes the ramp time as a parameter and loads the bias as
+       the channel does.
+     - Later, with the comparator redesign (``comparator_redesign`` in
+       ``signoff/pending``): the project row ``bias_startup_fast_ramp`` at a 10 ns ramp at every corner. Today the
+       ``bias_startup`` row covers the 1 us ramp only.
+   * - 21
+     - Over 30 samples at ff_hot the return ramp is 101.6 e on average with
+       a sigma of 9.6 e and 119.7 e at worst, so 130 e lies 3 sigma out,
+       about one pixel in 700. The tail mirror runs from a 1.3-unit diode in
+       the bias block to a ten-unit stack in the feedback block.
+     - medium
+     - Draw the ``vkt`` diode inside the tail array, common-centroid and
+       with more area, and judge the ramp at the mean plus 4.5 sigma.
+     - Later, with the pixel drawn for a matrix (``matrix_return_ramp`` in
+       ``signoff/pending``).
+   * - 22
+     - In a fresh clone ``make sim`` stopped at once for want of the logic's
+       netlist, ``make logic`` exited 0 with 5496 failures under the planted
+       mask fault, and a measured S-curve could only be fitted from Python.
+     - medium
+     - Every make target builds what it needs and fails on a failed bench.
+       ``python3 -m model.scurve FILE`` fits a file and fails with the file
+       and the line.
+     - Covered: ``make sim`` and ``make logic`` from a fresh clone, with
+       ``make logic`` failing under the planted ``logic_mask_inverted``
+       fault, and the pytest cases of the S-curve command line on a known
+       curve, a non-numeric field, a file that is not UTF-8 and a missing
+       file.
+   * - 23
+     - The datasheet cannot place or bias a pixel. It has no pin table or
+       abstract, no DC level at ``in``, no threshold slope or offset against
+       ``vth``, no load per pixel on ``vth``, ``cal`` and ``clk``, no
+       ``clk`` to ``hit`` delay or configuration setup and hold, and power
+       per supply at tt only, and the top ``pixel`` is a netlist with 2 fF
+       wire estimates.
+     - medium
+     - An integrator's section in the datasheet and a drawn pixel with an
+       abstract view.
+     - Later, with the pixel drawn for a matrix (``matrix_integration`` in
+       ``signoff/pending``). The threshold's slope and offset against
+       ``vth`` are recorded by ``make characterise`` already.
+   * - 24
+     - A strobe 11 ns into the compare phase would need about 32 kit delay
+       cells (about 54 uW), whose delay spreads 2.2 times over the corners.
+       Set for tt it lands after ``clk`` rises at ss_cold and both 1 ke hits
+       of ``hits`` are lost. Set for ss it strobes only 3.6 ns after the hit
+       at ff_hot.
+     - high
+     - The latch is strobed by the rising edge of ``clk``, the flip-flops
+       follow on ``clk_ff`` after the latch's resolve time and setup, and
+       the zero switches close and the latch resets after the hold.
+     - Later, with the comparator redesign (``comparator_redesign`` in
+       ``signoff/pending``): the ``comparator`` bench's ``strobe_margin_ns`` (strobe to ``clk_ff``) and ``reset_margin_ns``
+       (``clk_ff`` to reset) at every corner and in the crossing runs, and
+       the ``adjacent_hits`` row at every corner.
+   * - 25
+     - In binary mode a disabled comparator clamps node ``a`` and puts its
+       Cc whole on the follower, whose time constant goes from 3.25 to about
+       8.5 ns, so about 7 % of a hit above 5 to 7 ke is reported again in
+       the next, empty crossing. Turning the flash on kicks the follower by
+       about +150 mV (about 12 ke lost in that crossing), and turning it off
+       from the asynchronous chain by about -180 mV.
+     - high
+     - The enable gates only the latch, its strobe and the Cth plate, and
+       every stage 1 stays biased and zeroed. ``flash`` passes through a
+       shadow bit synchronised to ``clk_ff``, and disabled strobes and
+       flip-flop clocks are gated.
+     - Later, with the flash converter (``flash_adc`` in
+       ``signoff/pending``): an empty crossing after 20 ke in binary mode
+       at every corner, and ``flash_mode_change`` with hits and empty
+       crossings around the change at every corner.
+   * - 26
+     - Through Cth (4 fF) and Cc each threshold plate step moves the shared
+       follower output by about 0.04 of the step, 11 mV at tt and 17 mV at
+       ff_hot for a 6 ke ``vth3``. With a 3.5 ns time constant 4 % of it is
+       left at the decision, which moves the hit threshold by 60 to 73 e
+       against 20 e. A larger Cc for kT/C slows the follower, so sizing
+       alone cannot meet every budget.
+     - high
+     - A capacitor from each comparator's input to a plate switched
+       opposite to Cth cancels the kick where it starts.
+     - Later, with the flash converter (``flash_adc`` in
+       ``signoff/pending``): ``threshold_interaction`` with ``vth3`` up to
+       the top of its range on both step edges, at every corner.
+   * - 27
+     - Stage 1's stored zero removes its own offset but not the latch's,
+       which only stage 1's gain of about 10 divides. Small latch devices
+       give about 18 mV, 1.8 mV at ``a`` (about 130 e), and a dispersion
+       near 145 e against 90 e.
+     - high
+     - Keep the latch's offset under 0.4 mV referred to ``a``, with an
+       auto-zeroed preamplifier biased only from the release of the zero to
+       the strobe, or with latch devices large enough.
+     - The ``dispersion`` row over 30 mismatch samples with every device
+       varied covers it today. Later, with the comparator redesign
+       (``comparator_redesign`` in ``signoff/pending``): the
+       ``comparator`` bench's latch offset ``latch_offset_mv`` at every
+       corner.
+   * - 28
+     - The flash power budget of 23.1 uW was a schematic sum. The drawn
+       wiring adds about 2 uW, resetting the latches to a rail switches at
+       least 8 fF each (about 0.5 uW) and a faster follower adds 0.4 uW,
+       about 26.6 uW in all.
+     - high
+     - Budgets on the extracted layout: 20 uW in binary mode with three
+       comparators, 23.5 uW in flash mode, and every mismatch sample under
+       25 uW. Comparators 2 and 3 run stage 1 at a lower current, and
+       disabled strobes and clocks are gated.
+     - Later, with the flash converter (``flash_adc`` in
+       ``signoff/pending``): ``flash_power`` at tt and its run over 20
+       mismatch samples.
+
+Note that kT/C alone cannot bring the noise at the decision to 105 e at
+ff_hot, where the amplifier's part is already 105 e. The later strobe, which
+raises the share of the follower's peak at the decision, is the larger
+lever. Three comparators double the devices of every channel bench, so CI is
+budgeted at 25 min.

@@ -168,12 +168,16 @@ make check
 
 `make check` runs the pytest cases, builds the layout and the flow, prints `signoff/pending`, runs `signoff run` on every configuration in `signoff/`, and fails unless the last line of each is `SIGNOFF PASS` or `SIGNOFF OPEN`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list. `signoff/pixel.toml` holds the rows of the specification on the extracted channel with the model, the logic and the flow, `signoff/pixel_channel.toml` checks the whole drawing in DRC and LVS, and each drawn block has a configuration of its own (`signoff/csa.toml` and so on) with DRC, LVS and rows on that block. The run took 13.2 min on 8 cores in a fresh clone, and every configuration ended in `SIGNOFF PASS`.
 
-Run the characterisation sweeps for the datasheet (ENC over Cd 0 to 100 fF, the threshold over Cd, temperature and supply, the model at each corner and a hit's waveform), which record every point in `doc/characterisation.csv`, failures too, and then draw the curves:
+Run the characterisation sweeps for the datasheet (ENC over Cd 0 to 100 fF, the threshold over Cd, temperature and supply, the threshold at three `vth` values with its slope and offset at every corner, the `hits` pattern at one fixed `vth` from 1.08 to 1.32 V, the model at each corner and a hit's waveform), which record every point in `doc/characterisation.csv`, failures too, and then draw the curves:
 
 ```
 make characterise
 make plots
 ```
+
+`make characterise` exits non-zero when any point fails. `make plots` runs the sweeps first if they were never run, leaves failed points out of the curves, and fails when a run that a curve needs left no results. To rerun some points alone, give `characterise/run.py` a regular expression on the point's sweep, corner and setting, for example `python3 characterise/run.py --only 'threshold_vth tt'`. The other points of `doc/characterisation.csv` are kept.
+
+The `threshold_vth` points are so far recorded at tt alone (15 and 25 mV, 23.6 e/mV and 97 e at a `vth` of zero), and the `hits_supply` point at 1.08 V alone (no errors at a `vth` of 21.3 mV), on the extracted channel. The other points of these two sweeps are still to be run.
 
 Run each block's bench at the crossing corners, outside CI:
 
