@@ -68,7 +68,11 @@ The model (`model/`) takes its parameters from its own runs of the extracted blo
 | `vth` for a 600 e threshold | 20.9 mV | 12.4 mV | 27.0 mV |
 | noise at the decision (amplifier through the comparator, comparator, kT/C) | 112.1 e (93.9, 25.5, 55.6) | 103.2 e (81.3, 21.3, 59.9) | 120.2 e (105.4, 26.6, 51.2) |
 | noise occupancy per crossing at 600 e, against 1e-6 | 4.3e-8 | 3.0e-9 | 3.0e-7 |
+| largest threshold dispersion for a matrix-average occupancy of 1e-6 at 600 e, against 70 e rms | 58.1 e | 72.7 e | 38.7 e |
+| matrix-average occupancy at 600 e with the 63.2 e rms dispersion of the sign-off run | 1.6e-6 | 3.5e-7 | 4.9e-6 |
 | transistor switching charge at the model's `vth`, agreement | 593.3 e, 6.7 e | not run (tt only) | not run (tt only) |
+
+The two matrix figures come from runs of `signoff sim signoff/pixel.toml model` at each corner on this revision, not yet from `make check`. A matrix with one global threshold averages its noise occupancy over the pixels' threshold dispersion, so the model adds the two in quadrature. The project row `matrix_occupancy` asks for at least 70 e rms of allowed dispersion at every corner and is missed at tt and ff_hot, so it stands in `signoff/pending` until the comparator's noise at the decision comes down. The dispersion that the model takes for the second figure is `MEASURED_DISPERSION_E` in `model/threshold.py`, which holds the `dispersion` row of the last sign-off run.
 
 The block benches give these figures at tt, each from one run of `signoff sim signoff/pixel.toml BENCH --corner tt` on the extracted blocks.
 
@@ -134,6 +138,8 @@ Run every bench of the channel once at the typical corner and print its figures:
 make sim
 ```
 
+Each target builds what it needs first, so `make sim` in a fresh clone draws the layout and runs the flow before its first bench. A GDS or netlist that is newer than its sources is reused. Every target stops and exits non-zero at the first bench that fails.
+
 Run the model at the typical corner, the logic's RTL testbench, and the tests of the S-curve fitter and the model:
 
 ```
@@ -141,6 +147,18 @@ make model
 make logic
 make test
 ```
+
+`make model` exits non-zero while a row of the model misses, which today is the pending `matrix_occupancy` row. `make logic` exits non-zero when the testbench reports any failure. Under sign-off the same testbench prints its failures as the figure `failures = N` and exits 0, so that a failure is judged by its row.
+
+## Fitting a measured S-curve
+
+You can fit an S-curve measured on a chip or a tester from the command line:
+
+```
+python3 -m model.scurve tests/cases/scurve_600_110.csv
+```
+
+The file is a CSV file with a header row and the columns charge (e), hits and trials, one line a charge step. Lines that begin with `#` are comments. The command prints the 50 % point `q50_e` and the width `width_e`, which is the Gaussian sigma of the threshold noise, both in electrons. A file that cannot be read or fitted gives a message with the file name and the line, and exit status 1.
 
 Run the tests and the whole sign-off over every corner and mismatch sample, as CI does. This is the project's test command:
 
@@ -150,12 +168,16 @@ make check
 
 `make check` runs the pytest cases, builds the layout and the flow, prints `signoff/pending`, runs `signoff run` on every configuration in `signoff/`, and fails unless the last line of each is `SIGNOFF PASS` or `SIGNOFF OPEN`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list. `signoff/pixel.toml` holds the rows of the specification on the extracted channel with the model, the logic and the flow, `signoff/pixel_channel.toml` checks the whole drawing in DRC and LVS, and each drawn block has a configuration of its own (`signoff/csa.toml` and so on) with DRC, LVS and rows on that block. The run took 13.2 min on 8 cores in a fresh clone, and every configuration ended in `SIGNOFF PASS`.
 
-Run the characterisation sweeps for the datasheet (ENC over Cd 0 to 100 fF, the threshold over Cd, temperature and supply, the model at each corner and a hit's waveform), which record every point in `doc/characterisation.csv`, failures too, and then draw the curves:
+Run the characterisation sweeps for the datasheet (ENC over Cd 0 to 100 fF, the threshold over Cd, temperature and supply, the threshold at three `vth` values with its slope and offset at every corner, the `hits` pattern at one fixed `vth` from 1.08 to 1.32 V, the model at each corner and a hit's waveform), which record every point in `doc/characterisation.csv`, failures too, and then draw the curves:
 
 ```
 make characterise
 make plots
 ```
+
+`make characterise` exits non-zero when any point fails. `make plots` runs the sweeps first if they were never run, leaves failed points out of the curves, and fails when a run that a curve needs left no results. To rerun some points alone, give `characterise/run.py` a regular expression on the point's sweep, corner and setting, for example `python3 characterise/run.py --only 'threshold_vth tt'`. The other points of `doc/characterisation.csv` are kept.
+
+The `threshold_vth` points are so far recorded at tt alone (15 and 25 mV, 23.6 e/mV and 97 e at a `vth` of zero), and the `hits_supply` point at 1.08 V alone (no errors at a `vth` of 21.3 mV), on the extracted channel. The other points of these two sweeps are still to be run.
 
 Run each block's bench at the crossing corners, outside CI:
 
@@ -177,3 +199,7 @@ make crossings
 | `crossings/` | configuration and script of the crossing runs |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, and planted faults in `tests/faults/`, each a deliberate test bug applied to a copy |
 | `doc/` | datasheet, design review table, design notes, crossing runs, characterisation results and plots |
+
+## Licence
+
+The project is licensed under the Apache License, Version 2.0, the licence of the IHP SG13G2 kit. `LICENSE` holds its full text.
