@@ -13,6 +13,7 @@ Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 Vdda_comp vdda_comp 0 {vdd}
 Vddd_comp vddd_comp 0 {vddd}
+Vddd_phase vddd_phase 0 {vddd}
 
 * enable, static
 Ven en_src 0 {en*vddd}
@@ -47,7 +48,7 @@ Rsig sig in 25k
 Xw_in in 0 cparasitic c=2f
 
 * comparator, phases and decision flip-flop
-Xphase clk clk_ff az1 az1_n az2 az2_n strobe_n vddd 0 phase_gen
+Xphase clk clk_ff az1 az1_n az2 az2_n strobe_n vddd_phase 0 phase_gen
 Xcomp in vth az1 az1_n az2 az2_n strobe_n en en_n out vbp vbn vdda_comp vddd_comp 0 comparator
 Xlatch hit clk_ff out rst_n vddd 0 sg13g2_dfrbpq_1
 
@@ -88,6 +89,7 @@ let strobe_margin_ns = -1000
 let reset_margin_ns = -1000
 let power_uw = 1000
 let disabled_power_uw = 1000
+let power_phase_uw = 1000
 let disabled_latch_v = 1000
 let pattern_errors = 4
 let h0 = 0
@@ -209,7 +211,7 @@ alterparam vth = $&vth_600
 alterparam q = 1000
 alterparam thit = 64n
 reset
-save vdda vddd hit out clk_ff strobe_n az1 xcomp.b xcomp.o1 xcomp.o2 xcomp.x1 xcomp.x2 xcomp.tail xcomp.out1 xcomp.a vdda_comp#branch vddd_comp#branch
+save vdda vddd hit out clk_ff strobe_n az1 xcomp.b xcomp.o1 xcomp.o2 xcomp.x1 xcomp.x2 xcomp.tail xcomp.out1 xcomp.a vdda_comp#branch vddd_comp#branch vddd_phase#branch
 tran 20p 104n 0 50p
 meas tran h0 find v(hit) at=27.5n
 meas tran h1 find v(hit) at=52.5n
@@ -227,6 +229,8 @@ let zero_memory_mv = abs(zero_after_hit - zero_empty) * 1000
 meas tran i_vdda avg i(vdda_comp) from=25.5n to=100.5n
 meas tran i_vddd avg i(vddd_comp) from=25.5n to=100.5n
 let power_uw = -(i_vdda * v(vdda)[0] + i_vddd * v(vddd)[0]) * 1e6
+meas tran i_phase avg i(vddd_phase) from=25.5n to=100.5n
+let power_phase_uw = -i_phase * v(vddd)[0] * 1e6
 
 * Time the last empty crossing's decision. out falls once the latch resolves,
 * before clk_ff, and rises when the latch resets after clk_ff.
@@ -306,6 +310,7 @@ echo "strobe_margin_ns = $&strobe_margin_ns"
 echo "reset_margin_ns = $&reset_margin_ns"
 echo "pattern_errors = $&pattern_errors"
 echo "power_uw = $&power_uw"
+echo "power_phase_uw = $&power_phase_uw"
 echo "disabled_power_uw = $&disabled_power_uw"
 echo "disabled_latch_v = $&disabled_latch_v"
 echo "r_az1_kohm = $&r_az1_kohm"

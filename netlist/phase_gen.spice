@@ -1,17 +1,14 @@
 * Comparator phase generator
 .subckt phase_gen clk clk_ff az1 az1_n az2 az2_n strobe_n vddd vss
 
-* Delay the flip-flop clock and the closing of the zero switches with six
-* stacked gates, past the latch's resolve time at the slow corner. Each
-* switches its stack-end input, so the clock's rising edge passes slowly and
-* its falling edge fast.
-Xslow1 slow1_n vddd vddd vddd clk vddd vss sg13g2_nand4_1
-Xslow2 slow2 slow1_n vss vss vss vddd vss sg13g2_nor4_1
-Xslow3 slow3_n vddd vddd vddd slow2 vddd vss sg13g2_nand4_1
-Xslow4 slow4 slow3_n vss vss vss vddd vss sg13g2_nor4_1
-Xslow5 slow5_n vddd vddd vddd slow4 vddd vss sg13g2_nand4_1
-Xslow6 az1 slow5_n vss vss vss vddd vss sg13g2_nor4_1
-Xaz1_n az1_n az1 vddd vss sg13g2_inv_1
+* Delay clk's rising edge with an RC on the clock line, past the latch's
+* resolve time at the slow corner. The nand2 passes the falling edge at once
+* through its clk input, so the zeros are still released 0.2 ns after clk
+* falls. The rhigh resistance rises at cold and at the slow corner, as the
+* latch slows.
+XRdelay clk clk_late vss rhigh w=0.5u l=8u b=5 ; about 130 kOhm
+Xaz1_n az1_n clk clk_late vddd vss sg13g2_nand2_1
+Xaz1 az1 az1_n vddd vss sg13g2_inv_1
 
 * flip-flop clock, with the zero switches' closing
 Xclk_ff clk_ff az1_n vddd vss sg13g2_inv_1
