@@ -94,28 +94,52 @@ def draw(drawing):
     wire(drawing, cell, "Metal1", [(sr_x, CORE_Y[2] - 0.45), (sr_x, 23.2), (20.65, 23.2), (20.65, 21.78)])
 
     # place the NMOS beside the core and tie their sources to vss
-    s2 = place(cell, drawing.pcell("nmos", w="2u", l="2u", ng=1), 13.4, 33.6)
-    s3 = place(cell, drawing.pcell("nmos", w="0.5u", l="0.5u", ng=1), 16.8, 35.1)
     kn = place(cell, drawing.pcell("nmos", w="0.3u", l="19u", ng=1), 18.7, 35.3)
     l1 = place(cell, drawing.pcell("nmos", w="0.75u", l="2u", ng=1), 39.1, 34.85)
+    s2 = place(cell, drawing.pcell("nmos", w="4u", l="1u", ng=1), 13.6, 27.6)
+    s5 = place(cell, drawing.pcell("nmos", w="1u", l="1u", ng=1), 16.0, 28.0)
+    s3 = place(cell, drawing.pcell("nmos", w="0.3u", l="2u", ng=1), 14.2, 35.0)
+    s6 = place(cell, drawing.pcell("nmos", w="0.3u", l="0.5u", ng=1), 17.2, 35.0)
     vss_line = 32.6
-    for instance in (s2, s3, kn):
-        source, drain = strips(drawing, instance)
+    for instance, grounded in ((kn, 0), (s2, 1), (s5, 1)):
+        source = strips(drawing, instance)[grounded]
         wire(drawing, cell, "Metal1", [(source, instance.trans.disp.y / 1000), (source, vss_line)])
         via(drawing, cell, "Metal2", source, vss_line)
-    wire(drawing, cell, "Metal2", [(13.55, vss_line), (22.0, vss_line)])
+    wire(drawing, cell, "Metal2", [(15.0, vss_line), (22.0, vss_line)])
     via(drawing, cell, "Metal2", 22.0, vss_line)
     wire(drawing, cell, "Metal1", [(22.0, vss_line), (22.0, VSS_Y)])
 
-    # wire the start-up sinks, placed under the drain of XMs1 to keep s short
-    source, drain = strips(drawing, s2)
-    down_to_track(drawing, cell, drain, 33.6, "s")
-    x, y = gate(drawing, cell, s2, "top")
-    down_to_track(drawing, cell, x, y, "vbn")
-    s3_gate_x, s3_gate_y = gate(drawing, cell, s3, "top")
-    wire(drawing, cell, "Metal1", [(drain, s3_gate_y), (s3_gate_x, s3_gate_y)])
-    source, drain = strips(drawing, s3)
-    down_to_track(drawing, cell, drain, 35.1, "vbp")
+    # place the sense mirror in a well of its own, tapped to the vdda plate of XCbp
+    s4 = place(cell, drawing.pcell("pmos", w="0.5u", l="2u", ng=1), 16.0, 25.0)
+    rect(drawing, cell, "NWell", 15.55, 24.4, 20.9, 26.2)
+    place(cell, drawing.pcell("ntap1", w="1u", l="1u"), 19.5, 24.8)
+    sn_x, source = strips(drawing, s4)
+    wire(drawing, cell, "Metal1", [(source, 25.25), (20.0, 25.25)])
+    via_stack(drawing, cell, "Metal1", "Metal5", 20.0, 25.3)
+    x, y = gate(drawing, cell, s4, "bottom")
+    wire(drawing, cell, "Metal1", [(x, y), (x, CAP_VIA_Y)])
+    via(drawing, cell, "Metal2", x, CAP_VIA_Y)
+    wire(drawing, cell, "Metal2", [(vbp_x, CAP_VIA_Y), (x, CAP_VIA_Y)])
+
+    # join sn: mirror drain, diode XMs5 and the gate of XMs2
+    wire(drawing, cell, "Metal1", [(sn_x, 25.25), (sn_x, 28.5)])
+    x, y = gate(drawing, cell, s5, "bottom")
+    wire(drawing, cell, "Metal1", [(x, y), (sn_x, y)])
+    x, y = gate(drawing, cell, s2, "bottom", extend=0.2)
+    wire(drawing, cell, "Metal1", [(x, y), (sn_x, y)])
+
+    # wire the kick devices, gates on s, sources on vbn
+    s_x = strips(drawing, s2)[0]
+    down_to_track(drawing, cell, s_x, 27.6, "s")
+    x, y = gate(drawing, cell, s6, "bottom", extend=0.2)
+    wire(drawing, cell, "Metal1", [(s_x, y), (x, y)])
+    gate(drawing, cell, s3, "bottom", extend=0.2)
+    drain, source = strips(drawing, s3)
+    down_to_track(drawing, cell, drain, 35.0, "vbp")
+    down_to_track(drawing, cell, source, 35.0, "vbn")
+    source, drain = strips(drawing, s6)
+    down_to_track(drawing, cell, source, 35.0, "vbn")
+    down_to_track(drawing, cell, drain, 35.0, "vkt")
 
     # wire the Krummenacher diode, its gate contact clear of the PMOS drops
     source, drain = strips(drawing, kn)
@@ -172,8 +196,8 @@ def draw(drawing):
     wire(drawing, cell, "Metal2", [(LEFT, TRACK["vbp"]), (31.14, TRACK["vbp"])])
     wire(drawing, cell, "Metal2", [(LEFT, TRACK["vbn"]), (32.33, TRACK["vbn"])])
     wire(drawing, cell, "Metal2", [(25.53, TRACK["vbl"]), (RIGHT, TRACK["vbl"])])
-    wire(drawing, cell, "Metal2", [(33.79, TRACK["vkt"]), (RIGHT, TRACK["vkt"])])
-    wire(drawing, cell, "Metal2", [(15.93, TRACK["s"]), (21.59, TRACK["s"])])
+    wire(drawing, cell, "Metal2", [(18.23, TRACK["vkt"]), (RIGHT, TRACK["vkt"])])
+    wire(drawing, cell, "Metal2", [(13.75, TRACK["s"]), (21.59, TRACK["s"])])
 
     # place the resistors, vss ends down to the rail
     place(cell, drawing.pcell("rppd", w="0.5u", l="20u", b=30), 0.0, 0.0)

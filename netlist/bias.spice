@@ -30,11 +30,18 @@ XRl l1 vss vss rhigh w=0.5u l=20u b=25 ; about 1.4 MOhm, 0.18 V at tt
 XCbl vbl vss cap_cmim w=5u l=5u ; 37 fF, holds the reference gate of the feedback pair
 
 * start-up
-* With the core off, vbn is low, XMs2 is off and XMs1 holds s high, so XMs3
-* pulls vbp down until the PMOS diodes conduct and raise vbn. XMs3 sinks to
-* vss, not into vbn, so that s falls only once current flows in the core.
-XMs1 s vss vdda vdda sg13_lv_pmos w=0.15u l=20u ; a few tens of nA, the only static start-up current
-XMs2 s vbn vss vss sg13_lv_nmos w=2u l=2u ; sinks far more than XMs1 once the core runs
-XMs3 vbp s vss vss sg13_lv_nmos w=0.5u l=0.5u ; microamperes, discharges the vbp capacitance quickly
+* With the core off, vbp sits at vdda and vbn at vss, so sn is low, XMs1
+* holds s high, and XMs3 and XMs6 pull vbp and vkt down into vbn. XMs4
+* copies the PMOS diode's current onto the light node sn, so the kick backs
+* off as soon as the diode carries about 60 % of the operating current,
+* instead of waiting for the heavily loaded vbn, which let the core overshoot
+* tenfold. Both kick devices return to vbn, whose 0.2 to 0.3 V holds them
+* off at ff_hot, where a source at vss leaked nanoamperes into vkt.
+XMs1 s vss vdda vdda sg13_lv_pmos w=0.15u l=20u ; 0.22 to 0.38 uA, tracks the core over corners
+XMs4 sn vbp vdda vdda sg13_lv_pmos w=0.5u l=2u ; half the core into a light node, which follows vbp within tens of ns
+XMs5 sn sn vss vss sg13_lv_nmos w=1u l=1u
+XMs2 s sn vss vss sg13_lv_nmos w=4u l=1u ; twice the core against XMs1, so s rests under 25 mV
+XMs3 vbp s vbn vss sg13_lv_nmos w=0.3u l=2u ; a few uA, enough to pull vbp down without a large overshoot of the core
+XMs6 vkt s vbn vss sg13_lv_nmos w=0.3u l=0.5u ; pulls vkt under its operating point, so the tail stack fills in tens of ns
 
 .ends bias
