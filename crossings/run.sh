@@ -4,7 +4,8 @@ set -uo pipefail
 cd "$(dirname "$0")/.."
 
 corners="ss_cold ff_hot_low ss_cold_passive_fast ff_hot_passive_slow"
-benches="${BENCHES:-comparator bias follower injection rise loop startup hits recovery config}"
+# a bench may carry one parameter after @, as in startup@ramp=100u
+benches="${BENCHES:-comparator bias follower injection rise loop startup startup@ramp=10n startup@ramp=100u hits recovery config}"
 jobs="${JOBS:-4}"
 out=build/crossings
 mkdir -p "$out"
@@ -15,18 +16,23 @@ for corner in $corners; do
     echo "$bench $corner"
   done
 done | xargs -P "$jobs" -n 2 sh -c '
-  echo "crossings: $0 at $1"
-  signoff sim crossings/pixel.toml "$0" --corner "$1" --out "build/crossings/$0.$1" > "build/crossings/$0.$1.log" 2>&1
-  echo "crossings: $0 at $1 exited $?"
+  bench=${0%%@*}
+  name=$(echo "$0" | tr "@=" "..")
+  set -- "$1"
+  [ "$bench" != "$0" ] && set -- "$1" --at "${0#*@}"
+  echo "crossings: $name at $1"
+  signoff sim crossings/pixel.toml "$bench" --corner "$@" --out "build/crossings/$name.$1" > "build/crossings/$name.$1.log" 2>&1
+  echo "crossings: $name at $1 exited $?"
 '
 
 # collect the figure lines
 for corner in $corners; do
-  for bench in $benches; do
-    log="$out/$bench.$corner.log"
-    line=$(grep -E "^$bench $corner[ :]" "$log" || true)
+  for case in $benches; do
+    bench=${case%%@*}
+    log="$out/$(echo "$case" | tr "@=" "..").$corner.log"
+    line=$(grep -m1 -E "^$bench $corner[ :]" "$log" || true)
     if [ -z "$line" ]; then
-      echo "$bench $corner: no figures, see $log"
+      echo "$case $corner: no figures, see $log"
     else
       echo "$line"
     fi
