@@ -43,7 +43,11 @@ Results
 The figures below come from the extracted layout: the crossing configuration
 adds its corners to ``signoff/pixel.toml``, so it simulates the same
 extracted netlists as the sign-off. They were made by runs of ``make crossings`` on this
-revision. The ``injection``, ``config``, ``hits``, ``recovery`` and
+revision. The ``startup`` and ``bias`` rows, and the ``follower`` row at the two hot
+crossings, come from runs after the start-up circuit of the bias was
+changed, and the ``startup`` bench
+is run after supply ramps of 1 us, 10 ns (``startup@ramp=10n``) and 100 us
+(``startup@ramp=100u``). The ``injection``, ``config``, ``hits``, ``recovery`` and
 ``comparator`` rows come from runs of those benches after the pixel's top
 was added, with the kit flip-flop of the ``comparator`` bench now simulated
 from its extracted layout. The other rows come from an earlier run, whose
@@ -88,26 +92,36 @@ loop bench's Cd of 0, 50 and 100 fF).
      - 180
      - 164.5
      - 180
-   * - ``startup`` settling after the ramp, us
-     - 1.71
-     - 0.99
-     - 1.25
-     - 1.24
+   * - ``startup`` settling after a 1 us ramp, us
+     - 0.82
+     - 0.96
+     - 0.56
+     - 0.91
+   * - ``startup`` settling after a 10 ns ramp, us
+     - 1.18
+     - 1.01
+     - 0.97
+     - 0.87
+   * - ``startup`` settling after a 100 us ramp, us
+     - 0
+     - 0
+     - 0
+     - 0
    * - ``bias`` Krummenacher tail, nA
      - 1.43
-     - 2.39
+     - 2.36
      - 1.67
-     - 2.23
+     - 2.15
    * - ``bias`` CSA baseline ``vbl``, V
      - 0.551
-     - 0.430
+     - 0.425
      - 0.500
-     - 0.537
+     - 0.516
    * - ``follower`` output level, V (gain)
      - 0.201 (0.856)
-     - 0.198 (0.846)
+     - 0.194 (0.846)
      - 0.149 (0.854)
-     - 0.300 (0.856)
+     - 0.284 (0.855)
    * - ``comparator`` offset, mV
      - 1.32
      - 3.13
@@ -150,7 +164,10 @@ loop bench's Cd of 0, 50 and 100 fF).
      - 0, 0
 
 Every block works at every crossing, and no row of the specification is
-missed there. Two figures sit at the edge of a budget of the plan rather
+missed there. After a 100 us ramp every bias output is already inside its
+band when the ramp ends, so the bench prints 0. The start-up change lowered
+``vbl`` at the hot crossings by 5 and 21 mV, because the old kick device
+leaked into ``vbp`` there, and the follower output moved with it. Two figures sit at the edge of a budget of the plan rather
 than of a row. With slow devices and fast passives the follower output rests
 at 0.149 V, just under the plan's 0.15 V for its source, while its sink
 keeps 0.149 V across it against the 0.1 V that it needs. The ``az2`` switch

@@ -183,6 +183,77 @@ Start-up kick that stopped itself
    current flows in the core. The currents settle 1.19 us after the end of
    the ramp at tt, 1.51 us at ss_cold and 0.79 us at ff_hot.
 
+Start-up after a fast supply ramp
+   After a 10 ns supply ramp the bias settled 2.06 us after the end of the
+   ramp at ss_cold, over the 2 us of ``bias_startup``, while the ``startup``
+   bench itself only ramped over 1 us. Its stand-in loads no longer matched
+   the channel either: 24 CSA load fingers against 16, an 8 um comparator
+   load, a 4 um follower sink and nothing on ``vbl``. The bench now takes
+   the ramp time as the parameter ``ramp`` and loads each bias line with a
+   replica of every gate that the channel puts on it. With those loads the
+   old circuit settled in 1.79 us after a 10 ns ramp at ss_cold (extracted).
+
+   Two effects set that time. ``XMs2`` sensed ``vbn``, which carries about
+   0.3 pF of gates and charges only through ``XMp2``, so ``XMs3`` kept
+   pulling ``vbp`` down for about 100 ns after the core had passed its
+   operating point. The core overshot tenfold and came back with its own
+   time constant of about 0.3 us, ``vbl`` last. Besides, ``vkt`` rose with
+   the supply to near ``vdda`` and, on its way down, dragged the inner nodes
+   of the ten-unit tail stack down through their gate capacitance. The
+   stack then refilled at nanoamperes, and the tail replica carried almost
+   no current for about 1 us with ``vkt`` already at its final value.
+
+   ``XMs4`` now copies the current of the PMOS diode onto the light node
+   ``sn``, and ``XMs2`` compares it with ``XMs1``, so the kick backs off
+   within tens of nanoseconds once the diode carries about 60 % of its
+   operating current. ``XMs3`` sinks into ``vbn``, which it lifts at the
+   same time, and ``XMs6`` pulls ``vkt`` down during the kick, so the stack
+   fills early and ``vkt`` rises into its final value. Both kick devices
+   have ``vbn`` as their source, which holds them off with ``s`` at 15 to
+   25 mV. With its source at ``vss``, ``XMs6`` leaked 5.5 nA into ``vkt`` at
+   ff_hot and raised the tail by 15 %. The old ``XMs3`` leaked the same way
+   into ``vbp`` and put the core 3 % high at ff_hot, so the core now reads
+   0.329 uA there instead of 0.339 uA, the tail 2.51 nA instead of 2.57 nA
+   and ``vbl`` 0.441 V instead of 0.451 V. At tt and ss_cold the operating
+   point is unchanged. The settling times after the end of the ramp are
+   below (``signoff sim signoff/pixel.toml startup --corner CORNER --at
+   ramp=RAMP``, extracted bias).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Ramp
+        - tt
+        - ss_cold
+        - ff_hot
+      * - 10 ns
+        - 0.84 us
+        - 1.18 us
+        - 0.65 us
+      * - 1 us
+        - 0.77 us
+        - 0.82 us
+        - 0.64 us
+      * - 100 us
+        - 0
+        - 0
+        - 0
+
+   After a 100 us ramp every output is inside its band before the ramp
+   ends. The project row ``bias_startup_fast_ramp`` holds the 10 ns case at
+   every corner.
+
+   The static start-up current is not tens of nanoamperes. ``XMs1`` alone
+   draws 0.22 to 0.38 uA over the corners. That current tracks the core,
+   which is why it can set the threshold, and the sense branch adds half the
+   core current. The
+   ``bias`` bench reads 1.08 uA and 1.30 uW at tt, against 0.95 uA and
+   1.14 uW before. Putting the gate of ``XMs1`` on ``sn`` cut it to 52 to
+   282 nA, but the threshold then spread so far over the corners that the
+   bias took 2.3 us at ss_cold (schematic), so it was not kept. A weaker
+   pull-up needs several 20 um devices in series, for which the block has
+   no room.
+
 CSA baseline over the corners
    The first baseline reference stacked the follower replica on a second
    NMOS diode. It put ``vbl`` at 0.54 V at tt and 0.70 V at ss_cold

@@ -32,14 +32,14 @@ The worst figures over the three corners (tt 1.2 V 27 C, ss_cold 1.08 V -30 C, f
 | Threshold dispersion, 30 mismatch samples | 90 e rms (stretch 50) | 63.2 e rms | tt | extracted |
 | Threshold shift with 0.5 nA leakage at 60 C | 100 e | 7.3 e | ss_cold process and supply at 60 C | extracted |
 | Power at 40 MHz, 600 e threshold | 25 uW | 24.51 uW | tt | extracted |
-| Bias settled after the end of a 1 us supply ramp | 2 us | 1.71 us | ss_cold | extracted |
+| Bias settled after the end of a 1 us supply ramp | 2 us | 0.82 us | ss_cold | extracted |
 | Model S-curve 50 % point against the noiseless switching charge | 40 e | 6.7 e | tt | model and extracted |
 | Logic testbench failures and unknown outputs after reset | 0 | 0 | RTL in Icarus | logic |
 | Setup slack of the routed logic, slow and fast, 5 % derate | 0 ns | 3.90 ns | slow | routed |
 | Hold slack of the routed logic, slow and fast, 5 % derate | 0 ns | 0.137 ns | fast | routed |
 | Routing and antenna violations of the routed logic | 0 | 0 | | routed |
 
-The stretch ENC row is met at every corner, and the stretch dispersion row is missed (63.2 e rms against 50 e).
+The stretch ENC row is met at every corner, and the stretch dispersion row is missed (63.2 e rms against 50 e). The start-up figures come from `signoff sim signoff/pixel.toml startup` runs at each corner after the start-up circuit was changed, not from that `make check` run (see `doc/design_notes.rst`, Start-up after a fast supply ramp).
 
 The project adds rows of its own.
 
@@ -48,6 +48,7 @@ The project adds rows of its own.
 | Return ramp of the amplifier alone, 20 mismatch samples at ff_hot | 130 e | 119.7 e | extracted |
 | CSA baseline shift with 0.5 nA at 60 C, 20 samples at ss | 50 mV | 29.2 mV | extracted |
 | Bias core current at the end of the start-up run | 0.1 uA or more | met | extracted |
+| Bias settled after the end of a 10 ns supply ramp, every corner | 2 us | 1.18 us (ss_cold) | extracted |
 | Noise occupancy per crossing at 600 e, every corner | 1e-6 | 3.0e-7 | model |
 | Masked pixel reports none of its 1 ke hits, every corner | 0 errors | 0 errors | extracted |
 | Enabled pixel reports a 1 ke step on `cal`, disabled one nothing, every corner | 0 errors | 0 errors | extracted |
