@@ -241,14 +241,18 @@ Start-up after a fast supply ramp
 
    After a 100 us ramp every output is inside its band before the ramp
    ends. The project row ``bias_startup_fast_ramp`` holds the 10 ns case at
-   every corner.
+   every corner. Over ten mismatch samples after a 10 ns ramp the bias
+   settles in 0.96 to 1.27 us at ss_cold and 0.63 to 0.85 us at ff_hot
+   (``--samples 10``, extracted).
 
    The static start-up current is not tens of nanoamperes. ``XMs1`` alone
    draws 0.22 to 0.38 uA over the corners. That current tracks the core,
    which is why it can set the threshold, and the sense branch adds half the
    core current. The
    ``bias`` bench reads 1.08 uA and 1.30 uW at tt, against 0.95 uA and
-   1.14 uW before. Putting the gate of ``XMs1`` on ``sn`` cut it to 52 to
+   1.14 uW before. The ``power`` row was not run again after this change,
+   because its bench needs the routed logic of ``make flow``, so the
+   channel's 24.51 uW at tt should be read as about 24.67 uW. Putting the gate of ``XMs1`` on ``sn`` cut it to 52 to
    282 nA, but the threshold then spread so far over the corners that the
    bias took 2.3 us at ss_cold (schematic), so it was not kept. A weaker
    pull-up needs several 20 um devices in series, for which the block has
