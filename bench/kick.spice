@@ -1,6 +1,6 @@
 Threshold step kick on the follower output
 
-.param vdd=1.2 vddd=1.2 vth=0 vth_kick=0.35
+.param vdd=1.2 vddd=1.2 vth=0
 .include netlist/comparator.spice
 .include netlist/phase_gen.spice
 .include netlist/bias.spice
@@ -40,6 +40,7 @@ Xw_decision decision 0 cparasitic c=1f
 set num_threads=1
 
 * run with vth at zero, then with the step, and compare sf at the strobe
+let vth_kick = 0.35
 let kick_mv = 1000
 let peak_mv = 1000
 alterparam vth = 0
@@ -48,19 +49,21 @@ save sf strobe_n
 tran 20p 51n 0 50p
 meas tran t_strobe when v(strobe_n)=0.6 fall=1 td=40n
 meas tran sf_quiet find v(sf) at=$&t_strobe
+set t_strobe = "$&t_strobe"
+set sf_quiet = "$&sf_quiet"
 let quiet = v(sf)
 set quiet_plot = $curplot
-echo "sf at the strobe, vth zero: $&sf_quiet"
+echo "sf at the strobe, vth zero: $sf_quiet"
 
 alterparam vth = $&vth_kick
 reset
 save sf strobe_n
 tran 20p 51n 0 50p
-meas tran sf_kicked find v(sf) at=$&t_strobe
+meas tran sf_kicked find v(sf) at=$t_strobe
 let kicked_dev = abs(v(sf) - {$quiet_plot}.v(sf))
 meas tran peak max kicked_dev from=37n to=50n
 echo "sf at the strobe, vth stepped: $&sf_kicked"
-let kick_mv = abs(sf_kicked - sf_quiet) * 1000
+let kick_mv = abs(sf_kicked - $sf_quiet) * 1000
 let peak_mv = peak * 1000
 echo "kick_mv = $&kick_mv"
 echo "peak_mv = $&peak_mv"

@@ -21,10 +21,11 @@ XCc14 a in cap_cmim w=1.58u l=1.58u
 XCc15 a in cap_cmim w=1.58u l=1.58u
 XCth a plate cap_cmim w=1.58u l=1.58u ; 4 fF, one unit
 
-* Cancel the step's kick on the follower output. The plate of Ckick rises
-* by vth as the Cth plate falls, and Ckick is Cth times Cc over the whole
-* capacitance at a, so the charge drawn through Cc is returned.
-XCkick in plate_kick cap_cmim w=1.47u l=1.47u
+* Cancel the step's kick on the follower output. The plate of Ckick rises by
+* vth as the Cth plate falls. Ckick is larger than Cth, because stage 1's
+* output swings on the step and pulls a further through its Miller
+* capacitance, and was sized for the least kick left at the strobe at tt.
+XCkick in plate_kick cap_cmim w=2.1u l=2.1u ; about 7 fF
 
 * threshold line, parked at vss when the comparator is disabled
 XSen_n vth_en en vth vss sg13_lv_nmos w=0.3u l=0.13u
