@@ -173,7 +173,7 @@ end
 * bisect vth for a 600 e switching point
 echo "searching vth for 600 e"
 let vth_lo = 0
-let vth_hi = 0.2
+let vth_hi = 0.3
 let lo = vth_lo
 let hi = vth_hi
 alterparam q = 600

@@ -11,7 +11,7 @@ Transient of one hit
 .control
 let qsearch = 600
 let vth_lo = 0
-let vth_hi = 0.2
+let vth_hi = 0.3
 .endc
 .include bench/vth_search.spice
 
