@@ -104,6 +104,65 @@ Stage 2 zero switch at ss_cold
    switch stays at w=0.3u, and the budget figure stays open with this
    reason on the pending list.
 
+Comparator with a latch
+-----------------------
+
+The notes below belong to the comparator rebuilt around a clocked latch, on
+its schematic, with ``signoff sim signoff/pixel.toml comparator --corner
+CORNER --schematic`` unless a note says otherwise.
+
+Latch resolve time against the flip-flop clock
+   With the flip-flop clock two stacked gates after ``clk`` (0.43 ns at tt),
+   the latch had resolved an empty crossing 24 ps before the sampling edge,
+   inside the flip-flop's setup time, and every crossing was reported as a
+   hit. At ss_cold the latch takes 0.7 to 0.9 ns for 5 to 12 mV at its
+   inputs, so the clock needs about 1.4 ns there. Four stacked gates gave
+   0.73 ns at tt and six gave 1.68 ns at ss_cold, but the six-stage chain
+   drew 7.4 uW, each stacked gate 0.7 uW. The delay is now an rhigh
+   resistor of about 130 kOhm on the clock line into a ``nand2``: the clock
+   edge is 1.06 ns late at tt, the strobe margin is 0.68, 0.97 and 0.45 ns
+   at tt, ss_cold and ff_hot, and the phase generator draws 3.59 uW at tt.
+   The resistance rises at cold and at the slow resistor corner, which
+   follows the latch's own slowing.
+
+Latch offset
+   A PMOS-input latch with 2u x 0.13u input devices and minimum cross-coupled
+   devices showed 11 mV rms of offset over 16 mismatch seeds in a deck of
+   the latch alone, and 4u x 0.2u inputs still 10 mV, because the short
+   cross-coupled pairs dominate (the kit's length mismatch is 2 nm rms,
+   1.5 % of a 0.13 um gate). Larger devices brought 6 to 7 mV but drew
+   2.3 uW. Stage 1 with its weak diode load had a gain of only 5.7 at
+   1.5 uA, which would have put the latch's offset at 1.8 mV at ``a``. The
+   diode is gone and the input device is 2u x 0.5u, for a gain near 19, and
+   the latch uses 2u x 0.2u inputs and 0.5u x 0.2u cross-coupled devices,
+   about 10 mV rms, so about 0.5 mV rms at ``a``.
+
+Kickback onto out1 and b
+   When the latch is strobed its tail rises by about 0.6 V and kicks both
+   input gates. ``out1`` (a high-impedance stage output with a few fF) moved
+   by 245 mV and ``b`` (20 fF) by 110 mV, so a hit that had put ``out1``
+   43 mV below ``b`` before the strobe was read as an empty crossing. Equal
+   capacitance on ``b`` did not track the stage's output. The latch gates
+   are now isolated from ``out1`` and ``b`` by NMOS switches on ``strobe_n``
+   while the latch evaluates, each gate holding its sample on 8 fF, so the
+   kick lands on two equal nodes. The offset at a ``vth`` of zero went from
+   9.3 mV to 0.26 mV at the follower output at tt.
+
+Three comparators on the follower
+   The follower bench loaded by three held comparators gave a time constant
+   of 5.75 ns at tt, against 3.5 ns. The sink now draws 1.1 uA instead of
+   0.75 uA and the filter capacitor is 18 fF instead of 30 fF, which gives
+   3.41 ns. ENC at Cd 50 fF rose from 76.0 to 84.2 e at tt.
+
+Threshold step kick
+   A cancelling capacitor sized by charge balance alone (Cth times Cc over
+   the capacitance at ``a``) left 0.73 mV on the follower output at the
+   strobe for a ``vth`` of 0.35 V (``kick``, tt). The step drives stage 1's
+   output up by several hundred mV, which pulls ``a`` further through the
+   Miller capacitance of the input device. Sweeping the capacitor gave 1.04,
+   0.87, 0.61, 0.37 and 0.10 mV for 1.2, 1.35, 1.58, 1.8 and 2.1 um squares,
+   and 2.1 um is drawn.
+
 Krummenacher feedback
 ---------------------
 
