@@ -11,7 +11,7 @@ PAD_OFFSET = 0.65
 TRACK = {k: 2.6 + 0.65 * k for k in range(11)}
 BOTTOM_BUS = {k: -1.4 - 0.65 * k for k in range(6)}
 TOP_BUS = {k: ROW2_TOP + 1.4 + 0.65 * k for k in range(6)}
-BOTTOM = BOTTOM_BUS[5] - 0.45
+BOTTOM = BOTTOM_BUS[5] - 0.75
 TOP = TOP_BUS[5] + 0.45
 
 # capacitor array, unit pitch and the slot of Cth
@@ -323,6 +323,12 @@ def draw(drawing):
         top = {"az1": 0, "az1_n": 1, "az2": 2, "az2_n": 3, "en_n": 4}.get(net)
         if top is not None:
             jumper(drawing, cell, wiring, x, [("Metal1", net, BOTTOM_BUS[bus]), ("Metal1", net, TOP_BUS[top])])
+
+        # Widen the short drop from the lowest bus on Metal2 and Metal3, so that
+        # the via pads of the level above leave no notch against the bus via.
+        if bus == 5:
+            for metal in ("Metal2", "Metal3"):
+                rect(drawing, cell, metal, x - 0.2, BOTTOM + 0.1, x + 0.2, BOTTOM_BUS[bus])
 
     # strobe_n and out on the bottom edge
     wire(drawing, cell, "Metal2", [(AXIS, BOTTOM_BUS[2]), (AXIS, BOTTOM + 0.1)])
