@@ -219,7 +219,7 @@ def draw(drawing):
 
     # place Cc, Cth and Ckick
     sheet_right = capacitor_array(drawing, cell)
-    kick_y = kick_capacitor(drawing, cell, 1.47)
+    kick_y = kick_capacitor(drawing, cell, 2.1)
 
     # Cth's plate and Ckick's plate out to their tracks
     cth_right = CTH_SLOT[0] * PITCH + PITCH - 0.22

@@ -1,18 +1,13 @@
 # Comparator phase generator
 
-from kit import label, place, rect, via, wire
+from kit import label, place, rect, shapes_of, via, wire
 
-# Cells from left to right: the six stacked gates in their chain order, then
-# the gates that take az1_n, so that every net inside the row runs to a
+# Cells from left to right: the nand2 that takes the delayed clock, then the
+# gates that take az1_n, so that every net inside the row runs to a
 # neighbour. Only clk spans the row, from the first gate to the strobe.
 ROW = [
-    ("slow1", "sg13g2_nand4_1"),
-    ("slow2", "sg13g2_nor4_1"),
-    ("slow3", "sg13g2_nand4_1"),
-    ("slow4", "sg13g2_nor4_1"),
-    ("slow5", "sg13g2_nand4_1"),
-    ("slow6", "sg13g2_nor4_1"),
-    ("az1_n", "sg13g2_inv_1"),
+    ("az1_n", "sg13g2_nand2_1"),
+    ("az1", "sg13g2_inv_1"),
     ("clk_ff", "sg13g2_inv_1"),
     ("az2", "sg13g2_nand2_1"),
     ("az2_n", "sg13g2_inv_1"),
@@ -21,13 +16,8 @@ ROW = [
 
 # pins of each cell and their nets
 PINS = {
-    "slow1": {"D": "clk", "Y": "slow1_n"},
-    "slow2": {"A": "slow1_n", "Y": "slow2"},
-    "slow3": {"D": "slow2", "Y": "slow3_n"},
-    "slow4": {"A": "slow3_n", "Y": "slow4"},
-    "slow5": {"D": "slow4", "Y": "slow5_n"},
-    "slow6": {"A": "slow5_n", "Y": "az1"},
-    "az1_n": {"A": "az1", "Y": "az1_n"},
+    "az1_n": {"A": "clk", "B": "clk_late", "Y": "az1_n"},
+    "az1": {"A": "az1_n", "Y": "az1"},
     "clk_ff": {"A": "az1_n", "Y": "clk_ff"},
     "az2": {"B": "az1_n", "Y": "az2"},
     "az2_n": {"A": "az2", "Y": "az2_n"},
@@ -39,11 +29,13 @@ OUTPUT_Y = {"sg13g2_nor4_1": 2.7, "sg13g2_nand2_1": 2.6, "sg13g2_inv_1": 2.6}
 PIN_Y = 2.9
 
 OUTPUTS = ["az1", "az1_n", "az2", "az2_n", "strobe_n", "clk_ff"]
-TRACKS = {
-    "slow1_n": -0.75, "slow3_n": -0.75, "slow5_n": -0.75, "az1_n": -0.75, "az2_n": -0.75,
-    "slow2": -1.25, "slow4": -1.25, "az1": -1.25, "az2": -1.25,
-    "clk": -1.75,
-}
+TRACKS = {"az1_n": -0.75, "az2_n": -0.75, "az2": -1.25, "clk": -1.75}
+
+# delay resistor under the tracks, turned so that both ends face left
+RESISTOR_X = 0.3
+RESISTOR_Y = -2.6
+LATE_Y = -2.2
+CLK_X = -0.4
 RAIL_VDD = 3.78
 TOP = 4.5
 BOTTOM = -2.1
@@ -93,7 +85,8 @@ def draw(drawing):
         x += kit_cell.bbox().width() / 1000 - 0.48
 
     # lift the outputs to the top edge, drop inputs and fanout to the tracks
-    ends = {}
+    ends = {"clk": [CLK_X]}
+    late_pin = None
     for name, kind in ROW:
         left, kit_cell = origins[name]
         boxes = pins_of(drawing, kit_cell)
@@ -105,16 +98,35 @@ def draw(drawing):
             else:
                 py = snap((box.bottom + box.top) / 2000)
             pin_via(drawing, cell, px, py)
+            if net == "clk_late":
+                late_pin = (px, py)
+                continue
             top = TOP if net in OUTPUTS and pin == "Y" else py
-            bottom = BOTTOM + 0.1 if (net == "clk" and name == "slow1") else TRACKS.get(net, py)
+            bottom = TRACKS.get(net, py)
             wire(drawing, cell, "Metal2", [(px, bottom), (px, top)])
             if net in TRACKS:
                 track_via(drawing, cell, px, TRACKS[net])
                 ends.setdefault(net, []).append(px)
             if net in OUTPUTS and pin == "Y":
                 label(drawing, cell, "Metal2", net, px, TOP - 0.15, size=0.2)
-            if net == "clk" and name == "slow1":
-                label(drawing, cell, "Metal2", net, px, BOTTOM + 0.15, size=0.2)
+
+    # place the delay resistor, its ends at the left
+    resistor = place(cell, drawing.pcell("rhigh", w="0.5u", l="8u", b=5), RESISTOR_X, RESISTOR_Y, rotation=3)
+    contacts = sorted((shape.bbox() for shape in shapes_of(drawing, resistor, "Metal1")), key=lambda box: -box.top)
+    late_end, clk_end = [(box.center().x / 1000, box.center().y / 1000) for box in contacts]
+
+    # join the upper end to the nand2's B input under the tracks
+    px, py = late_pin
+    wire(drawing, cell, "Metal1", [(late_end[0], late_end[1]), (late_end[0], LATE_Y), (px, LATE_Y)], width=0.2)
+    track_via(drawing, cell, px, LATE_Y)
+    wire(drawing, cell, "Metal2", [(px, LATE_Y), (px, py)])
+
+    # take the lower end left and up to the clock track
+    rect(drawing, cell, "Metal1", CLK_X - 0.155, clk_end[1] - 0.155, clk_end[0], clk_end[1] + 0.155)
+    track_via(drawing, cell, CLK_X, clk_end[1])
+    wire(drawing, cell, "Metal2", [(CLK_X, clk_end[1]), (CLK_X, TRACKS["clk"])])
+    track_via(drawing, cell, CLK_X, TRACKS["clk"])
+    label(drawing, cell, "Metal2", "clk", CLK_X, clk_end[1], size=0.2)
 
     # run the tracks under the vss rail, each net on its own stretch
     for net, xs in ends.items():
@@ -124,26 +136,6 @@ def draw(drawing):
     # tie the az2 nand2's A input high on Metal1 to a VDD strap
     left, _ = origins["az2"]
     rect(drawing, cell, "Metal1", left + 1.34, 1.9, left + 1.6, 2.08)
-
-    # Join each nand4's tied inputs with a Metal1 bar, filling the notches it
-    # leaves, and lift it to VDD on Metal2, because the output runs between
-    # those pins and the VDD straps.
-    for name in ("slow1", "slow3", "slow5"):
-        left, _ = origins[name]
-        rect(drawing, cell, "Metal1", left + 0.84, 1.59, left + 2.24, 1.85)
-        rect(drawing, cell, "Metal1", left + 1.84, 1.43, left + 1.965, 1.59)
-        pin_via(drawing, cell, left + 1.3, 1.72)
-        wire(drawing, cell, "Metal2", [(left + 1.3, 1.72), (left + 1.3, RAIL_VDD)])
-        pin_via(drawing, cell, left + 1.3, RAIL_VDD)
-
-    # tie each nor4's inputs low the same way, down to VSS
-    for name in ("slow2", "slow4", "slow6"):
-        left, _ = origins[name]
-        rect(drawing, cell, "Metal1", left + 0.835, 1.455, left + 2.32, 1.735)
-        rect(drawing, cell, "Metal1", left + 1.3, 1.735, left + 1.41, 1.905)
-        pin_via(drawing, cell, left + 1.5, 1.595)
-        wire(drawing, cell, "Metal2", [(left + 1.5, 1.595), (left + 1.5, 0.0)])
-        pin_via(drawing, cell, left + 1.5, 0.0)
 
     # run the rails on to the left edge for the supply ports
     rect(drawing, cell, "Metal1", LEFT, -0.22, 0.0, 0.22)

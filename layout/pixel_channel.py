@@ -57,8 +57,10 @@ def draw(drawing):
 
     # place the blocks
     ports = {}
+    blocks = {}
     for name, (x, y, mirrored) in PLACEMENT.items():
         block = importlib.import_module(name).draw(drawing)
+        blocks[name] = block
         place(cell, block, x, y, rotation=2 if mirrored else 0, mirror=mirrored)
         for port, (px, py) in block_ports(drawing, block).items():
             ports[name, port] = (x - px if mirrored else x + px, y + py)
@@ -156,6 +158,12 @@ def draw(drawing):
     x, y = latch["Q"]
     route(drawing, cell, [(x, y), (x, latch_y - 2.5)])
     label(drawing, cell, "Metal3", "hit", x, latch_y - 2.5)
+
+    # bridge the row's rails from the flip-flop to the phase generator
+    flip_flop_right = latch_x + drawing.standard_cell("sg13g2_dfrbpq_1").bbox().width() / 1000
+    phase_left = PLACEMENT["phase_gen"][0] - blocks["phase_gen"].bbox().right / 1000
+    for rail_y in (latch_y, latch_y + 3.78):
+        rect(drawing, cell, "Metal1", flip_flop_right - 0.5, rail_y - 0.22, phase_left + 0.5, rail_y + 0.22)
 
     # logic supply and ground of the row, on its rails under the flip-flop
     rail_x = latch_x + 4.5
