@@ -112,6 +112,14 @@ def gate_to_bus(drawing, cell, wiring, dev, net, bus_y, finger=0):
     return x
 
 
+def gate_drop(drawing, cell, dev, y):
+    """A gate pad dropped to a bus level drawn by its caller; returns the pad's x."""
+    x, pad_y = gate_pad(drawing, cell, dev)
+    wire(drawing, cell, "Metal2", [(x, pad_y), (x, y)])
+    via(drawing, cell, "Metal2", x, y)
+    return x
+
+
 def strip_to_track(drawing, cell, wiring, dev, index, net, k):
     x = dev.strip_x(index)
     wire(drawing, cell, "Metal1", [(x, dev.strip_end(index)), (x, TRACK[k])])
@@ -263,9 +271,10 @@ def draw(drawing):
     rect(drawing, cell, "TopMetal1", sheet_right - 1.0, TRACK[2] - 0.82, a_x + 0.82, TRACK[2] + 0.82)
 
     # latch halves, mirror images about the axis
+    halves = {}
     for side in (1, -1):
         mirror = side < 0
-        own, other = ("2", "1") if side > 0 else ("1", "2")
+        own = "2" if side > 0 else "1"
         entry = "b" if side > 0 else "out1"
         entry_track = 3 if side > 0 else 1
         out = "out" if side > 0 else "dummy"
@@ -276,24 +285,76 @@ def draw(drawing):
         def order(nets):
             return nets if side > 0 else list(reversed(nets))
 
-        link(nmos("0.3u", "0.13u", at(1.2, 0.81), mirror=mirror), order([(entry, entry_track), ("g" + own, 4)]), ("strobe_n", 2))
+        link(nmos("0.3u", "0.13u", at(1.2, 0.81), mirror=mirror), order([(entry, entry_track), ("g" + own, 4)]), ("strobe_n", 1))
         link(pmos("2u", "0.2u", at(1.2, 0.88), mirror=mirror), order([("tail", 8), ("x" + own, 5)]), ("g" + own, 0))
-        link(nmos("0.15u", "0.13u", at(2.8, 0.87), mirror=mirror), order([("x" + own, 5), ("vss", 0)]), ("strobe_n", 2))
-        link(pmos("0.5u", "0.2u", at(2.8, 0.88), mirror=mirror), order([("x" + own, 5), ("o" + own, 6)]), ("o" + other, 1 if other == "1" else 2))
-        link(nmos("0.5u", "0.2u", at(4.4, 0.88), mirror=mirror), order([("vss", 0), ("o" + own, 6)]), ("o" + other, 0 if other == "1" else 1))
-        link(nmos("0.15u", "0.13u", at(6.0, 0.87), mirror=mirror), order([("o" + own, 6), ("vss", 0)]), ("strobe_n", 2))
-        link(pmos("0.3u", "0.13u", at(7.6, 0.81), mirror=mirror), order([(out, 7), ("vddd", 9)]), ("o" + own, 1 if own == "1" else 2))
-        link(nmos("0.6u", "0.13u", at(7.6, 0.81), mirror=mirror), order([(out, 7), ("vss", 0)]), ("o" + own, 0 if own == "1" else 1))
+        link(nmos("0.15u", "0.13u", at(2.8, 0.87), mirror=mirror), order([("x" + own, 5), ("vss", 0)]), ("strobe_n", 1))
+        link(nmos("0.15u", "0.13u", at(6.0, 0.87), mirror=mirror), order([("o" + own, 6), ("vss", 0)]), ("strobe_n", 1))
+        devices = {
+            "pair_p": pmos("0.5u", "0.2u", at(2.8, 0.88), mirror=mirror),
+            "pair_n": nmos("0.5u", "0.2u", at(4.4, 0.88), mirror=mirror),
+            "inverter_p": pmos("0.3u", "0.13u", at(7.6, 0.81), mirror=mirror),
+            "inverter_n": nmos("0.6u", "0.13u", at(7.6, 0.81), mirror=mirror),
+        }
+        link(devices["pair_p"], order([("x" + own, 5), ("o" + own, 6)]))
+        link(devices["pair_n"], order([("vss", 0), ("o" + own, 6)]))
+        link(devices["inverter_p"], order([(out, 7), ("vddd", 9)]))
+        link(devices["inverter_n"], order([(out, 7), ("vss", 0)]))
+        halves[side] = devices
 
-        # o to the gates of both rows, g up to the input gate and its capacitor
-        o_x = AXIS + side * 5.64
-        o_bottom = BOTTOM_BUS[0 if own == "1" else 1]
-        o_top = TOP_BUS[1 if own == "1" else 2]
-        jumper(drawing, cell, wiring, o_x, [("Metal1", "o" + own, o_bottom), ("Metal2", "o" + own, TRACK[6]), ("Metal1", "o" + own, o_top)])
+        # g up to the input gate and its capacitor
         g_x = AXIS + side * 2.44
         g_left = AXIS + 1.84 if side > 0 else AXIS - 1.84 - 2.2
         stack_y = shunt_capacitor(drawing, cell, wiring, 2.2, g_left, 4.7, g_x, "g" + own, AXIS + side * 4.34)
         jumper(drawing, cell, wiring, g_x, [("Metal2", "g" + own, TRACK[4]), ("Metal3", None, stack_y), ("Metal1", "g" + own, TOP_BUS[0])])
+
+    # The outputs cross over on their own bus levels, so that o1 and o2 never
+    # share a level where both span the axis. Each output rises beside the
+    # axis, with a vss shield on the axis between the two risers.
+    cross_levels = {1: (BOTTOM_BUS[2], TOP_BUS[2]), -1: (BOTTOM_BUS[0], TOP_BUS[4])}
+    for side in (1, -1):
+        net = "o2" if side > 0 else "o1"
+        bottom_y, top_y = cross_levels[side]
+        riser_x = AXIS + side * 0.9
+        jumper(drawing, cell, wiring, riser_x, [("Metal1", None, bottom_y), ("Metal2", net, TRACK[6]), ("Metal1", None, top_y)])
+        for name, y in (("pair_n", bottom_y), ("pair_p", top_y)):
+            gate_x = gate_drop(drawing, cell, halves[-side][name], y)
+            wire(drawing, cell, "Metal1", [(riser_x, y), (gate_x, y)], width=0.4)
+
+        # feed its own inverter from a second riser on short stubs
+        stub_x = AXIS + side * 7.2
+        jumper(drawing, cell, wiring, stub_x, [("Metal1", None, BOTTOM_BUS[0]), ("Metal2", net, TRACK[6]), ("Metal1", None, TOP_BUS[0])])
+        for name, y in (("inverter_n", BOTTOM_BUS[0]), ("inverter_p", TOP_BUS[0])):
+            gate_x = gate_drop(drawing, cell, halves[side][name], y)
+            wire(drawing, cell, "Metal1", [(stub_x, y), (gate_x, y)], width=0.4)
+
+    # Run strobe_n and strobe_tail as far left as right of the crossing, so
+    # that both outputs see the same length of each beside their buses.
+    wiring.reach("Metal1", "strobe_n", BOTTOM_BUS[1], AXIS - 8.2)
+    wiring.reach("Metal1", "strobe_tail", TOP_BUS[3], AXIS - 2.6)
+
+    # shield b from the outputs' tracks with vss on both sides
+    for side in (1, -1):
+        strip_x = AXIS + side * 4.55
+        wire(drawing, cell, "Metal1", [(strip_x, TRACK[0]), (strip_x, TRACK[5])])
+        for k, inner in ((4, 3.15), (5, 3.6)):
+            via(drawing, cell, "Metal2", strip_x, TRACK[k])
+            wire(drawing, cell, "Metal2", [(AXIS + side * inner, TRACK[k]), (AXIS + side * 8.4, TRACK[k])], width=0.4)
+    wiring.reach("Metal2", "vss", TRACK[2], AXIS + 8.6)
+
+    # Carry b and out1 on past the right half, so that o2's drains cross them
+    # as often as o1's do on the left and neither input takes more kick.
+    wiring.reach("Metal2", "b", TRACK[3], AXIS + 7.6)
+    wiring.reach("Metal2", "out1", TRACK[1], AXIS + 5.5)
+
+    # shield the input gates' risers from the outputs' risers with vddd
+    for side in (1, -1):
+        wire(drawing, cell, "Metal3", [(AXIS + side * 1.5, TRACK[4] - 0.3), (AXIS + side * 1.5, TOP_BUS[0] + 0.3)])
+        via(drawing, cell, "Metal3", AXIS + side * 1.5, TRACK[9])
+
+    # shield the outputs' risers from each other with vss on the axis
+    wire(drawing, cell, "Metal3", [(AXIS, BOTTOM_BUS[2]), (AXIS, TOP_BUS[4])])
+    for k in (0, 2):
+        via(drawing, cell, "Metal3", AXIS, TRACK[k])
 
     # tail device on the axis
     link(pmos("2u", "0.13u", AXIS - 0.405), [("tail", 8), ("vddd", 9)], ("strobe_tail", 3))
@@ -303,8 +364,8 @@ def draw(drawing):
     link(nmos("0.3u", "0.13u", enable_x), [("strobe_tail", 5), ("strobe_n", 4)], ("en", 4))
     link(pmos("0.3u", "0.13u", enable_x), [("strobe_tail", 5), ("strobe_n", 4)], ("en_n", 5))
     link(pmos("0.3u", "0.13u", enable_x + 1.6), [("strobe_tail", 5), ("vddd", 9)], ("en", 4))
-    jumper(drawing, cell, wiring, enable_x + 2.9, [("Metal2", "strobe_tail", TRACK[5]), ("Metal1", "strobe_tail", TOP_BUS[3])])
-    jumper(drawing, cell, wiring, enable_x - 0.4, [("Metal1", "strobe_n", BOTTOM_BUS[2]), ("Metal2", "strobe_n", TRACK[4])])
+    jumper(drawing, cell, wiring, enable_x - 0.55, [("Metal2", "strobe_tail", TRACK[5]), ("Metal1", "strobe_tail", TOP_BUS[3])])
+    jumper(drawing, cell, wiring, enable_x - 0.4, [("Metal1", "strobe_n", BOTTOM_BUS[1]), ("Metal2", "strobe_n", TRACK[4])])
     jumper(drawing, cell, wiring, enable_x + 3.6, [("Metal1", "en", BOTTOM_BUS[4]), ("Metal1", "en", TOP_BUS[4])])
     jumper(drawing, cell, wiring, enable_x + 4.3, [("Metal1", "en_n", BOTTOM_BUS[5]), ("Metal1", "en_n", TOP_BUS[5])])
 
@@ -331,9 +392,9 @@ def draw(drawing):
                 rect(drawing, cell, metal, x - 0.2, BOTTOM + 0.1, x + 0.2, BOTTOM_BUS[bus])
 
     # strobe_n and out on the bottom edge
-    wire(drawing, cell, "Metal2", [(AXIS, BOTTOM_BUS[2]), (AXIS, BOTTOM + 0.1)])
-    via(drawing, cell, "Metal2", AXIS, BOTTOM_BUS[2])
-    wiring.reach("Metal1", "strobe_n", BOTTOM_BUS[2], AXIS)
+    wire(drawing, cell, "Metal2", [(AXIS, BOTTOM_BUS[1]), (AXIS, BOTTOM + 0.1)])
+    via(drawing, cell, "Metal2", AXIS, BOTTOM_BUS[1])
+    wiring.reach("Metal1", "strobe_n", BOTTOM_BUS[1], AXIS)
     label(drawing, cell, "Metal2", "strobe_n", AXIS, BOTTOM + 0.15, size=0.2)
     out_x = AXIS + 8.85
     jumper(drawing, cell, wiring, out_x, [("Metal2", "out", TRACK[7]), ("Metal2", None, BOTTOM + 0.25)])
