@@ -13,8 +13,8 @@ repeat 16
   alterparam q1 = $&mid
   reset
   save hit
-  tran 20p 53n 0 50p
-  meas tran decided find v(hit) at=52.5n
+  tran 20p 52n 0 50p
+  meas tran decided find v(hit) at=51n
   if decided gt 0.5
     let hi = mid
   else

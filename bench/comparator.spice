@@ -7,19 +7,9 @@ Comparator block bench
 .include netlist/phase_gen.spice
 .include netlist/bias.spice
 
-* supplies, the comparator's own apart
-.param en=1
+* supplies
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
-Vdda_comp vdda_comp 0 {vdd}
-Vddd_comp vddd_comp 0 {vddd}
-Vddd_phase vddd_phase 0 {vddd}
-
-* enable, static
-Ven en_src 0 {en*vddd}
-Ren en_src en 1k
-Ven_n en_n_src 0 {(1-en)*vddd}
-Ren_n en_n_src en_n 1k
 
 * bias with the loads of the other channel blocks
 Xbias vbp vbn vkt vbl vdda 0 bias
@@ -48,8 +38,8 @@ Rsig sig in 25k
 Xw_in in 0 cparasitic c=2f
 
 * comparator, phases and decision flip-flop
-Xphase clk clk_ff az1 az1_n az2 az2_n strobe_n vddd_phase 0 phase_gen
-Xcomp in vth az1 az1_n az2 az2_n strobe_n en en_n out vbp vbn vdda_comp vddd_comp 0 comparator
+Xphase clk clk_ff az1 az1_n az2 az2_n step step_n vddd 0 phase_gen
+Xcomp in vth az1 az1_n az2 az2_n step step_n out vbp vbn vdda vddd 0 comparator
 Xlatch hit clk_ff out rst_n vddd 0 sg13g2_dfrbpq_1
 
 * wire loads between blocks
@@ -60,7 +50,8 @@ Xw_az1 az1 0 cparasitic c=1f
 Xw_az1_n az1_n 0 cparasitic c=1f
 Xw_az2 az2 0 cparasitic c=1f
 Xw_az2_n az2_n 0 cparasitic c=1f
-Xw_strobe_n strobe_n 0 cparasitic c=1f
+Xw_step step 0 cparasitic c=1f
+Xw_step_n step_n 0 cparasitic c=1f
 
 * test currents into the floating nodes of the zero switches, zero in the transients
 Ia 0 xcomp.a {ia}
@@ -85,12 +76,8 @@ let vth_600 = 0
 let vth_600_mv = 1000
 let vth_edge = 0
 let decision_ns = 1000
-let strobe_margin_ns = -1000
-let reset_margin_ns = -1000
-let power_uw = 1000
-let disabled_power_uw = 1000
-let power_phase_uw = 1000
-let disabled_latch_v = 1000
+let setup_margin_ns = -1000
+let window_ns = -1000
 let pattern_errors = 4
 let h0 = 0
 let h1 = 0
@@ -119,12 +106,12 @@ alterparam ia = 0
 alterparam ib = $&itest
 reset
 op
-let db_plus = v(xcomp.b) - v(xcomp.out1)
+let db_plus = v(xcomp.b) - v(xcomp.out2)
 destroy
 alterparam ib = -$&itest
 reset
 op
-let db_minus = v(xcomp.b) - v(xcomp.out1)
+let db_minus = v(xcomp.b) - v(xcomp.out2)
 destroy
 alterparam ib = 0
 let r_az1_kohm = (da_plus - da_minus) / (2 * itest) / 1000
@@ -144,8 +131,8 @@ repeat 10
   alterparam shift = $&mid
   reset
   save hit
-  tran 20p 53n 0 50p
-  meas tran decided find v(hit) at=52.5n
+  tran 20p 52n 0 50p
+  meas tran decided find v(hit) at=51n
   if decided gt 0.5
     let hi = mid
   else
@@ -173,7 +160,7 @@ end
 * bisect vth for a 600 e switching point
 echo "searching vth for 600 e"
 let vth_lo = 0
-let vth_hi = 0.3
+let vth_hi = 0.2
 let lo = vth_lo
 let hi = vth_hi
 alterparam q = 600
@@ -182,8 +169,8 @@ repeat 10
   alterparam vth = $&mid
   reset
   save hit
-  tran 20p 53n 0 50p
-  meas tran decided find v(hit) at=52.5n
+  tran 20p 52n 0 50p
+  meas tran decided find v(hit) at=51n
   if decided gt 0.5
     let lo = mid
   else
@@ -211,94 +198,51 @@ alterparam vth = $&vth_600
 alterparam q = 1000
 alterparam thit = 64n
 reset
-save vdda vddd hit out clk_ff strobe_n az1 xcomp.b xcomp.o1 xcomp.o2 xcomp.x1 xcomp.x2 xcomp.tail xcomp.out1 xcomp.a vdda_comp#branch vddd_comp#branch vddd_phase#branch
-tran 20p 104n 0 50p
-meas tran h0 find v(hit) at=27.5n
-meas tran h1 find v(hit) at=52.5n
-meas tran h2 find v(hit) at=77.5n
-meas tran h3 find v(hit) at=102.5n
+save hit out clk_ff az2_n xcomp.b
+tran 20p 102n 0 50p
+meas tran h0 find v(hit) at=26n
+meas tran h1 find v(hit) at=51n
+meas tran h2 find v(hit) at=76n
+meas tran h3 find v(hit) at=101n
 let pattern_errors = (h0 gt 0.5) + (h1 gt 0.5) + (h2 lt 0.5) + (h3 gt 0.5)
 
-* Compare the reference stored after the 1000 e crossing with the one stored
-* after the empty crossing before it, once az2 is open.
-meas tran zero_empty find v(xcomp.b) at=63.8n
-meas tran zero_after_hit find v(xcomp.b) at=88.8n
+* Compare the stage 2 zero stored after the 1000 e crossing with the one
+* stored after the empty crossing before it, just before az2 opens.
+meas tran zero_empty find v(xcomp.b) at=62.4n
+meas tran zero_after_hit find v(xcomp.b) at=87.4n
 let zero_memory_mv = abs(zero_after_hit - zero_empty) * 1000
 
-* comparator power over the empty, 1000 e and empty crossings
-meas tran i_vdda avg i(vdda_comp) from=25.5n to=100.5n
-meas tran i_vddd avg i(vddd_comp) from=25.5n to=100.5n
-let power_uw = -(i_vdda * v(vdda)[0] + i_vddd * v(vddd)[0]) * 1e6
-meas tran i_phase avg i(vddd_phase) from=25.5n to=100.5n
-let power_phase_uw = -i_phase * v(vddd)[0] * 1e6
+* Time the 1000 e decision. The compare phase ends when az2_n falls and the and2
+* pulls out low, so the rising crossing is searched only up to there.
+meas tran t_sample when v(clk_ff)=$&vhalf rise=1 td=70n
+meas tran t_gate when v(az2_n)=$&vhalf fall=1 td=70n
 
-* Time the last empty crossing's decision. out falls once the latch resolves,
-* before clk_ff, and rises when the latch resets after clk_ff.
-meas tran t_strobe when v(strobe_n)=$&vhalf fall=1 td=99n
-meas tran t_sample when v(clk_ff)=$&vhalf rise=1 td=99n
-meas tran out_before find v(out) at=99.5n
-if out_before lt vhalf
-  echo "note: out is low before the strobe of the last empty crossing"
+* The flip-flop must sample before the and2 closes and pulls D low.
+let window_ns = (t_gate - t_sample) * 1e9
+meas tran out_start find v(out) at=64n
+meas tran out_end find v(out) at=$&t_gate
+if out_start gt vhalf
+  echo "note: out is already high when the 1000 e hit starts"
 else
-  meas tran out_min min v(out) from=99.5n to=104n
-  if out_min gt vhalf
-    echo "note: out never falls in the last empty crossing"
+  if out_end lt vhalf
+    echo "note: out does not rise in the compare phase of the 1000 e hit"
   else
-    meas tran t_fall when v(out)=$&vhalf fall=1 td=99.5n
-    meas tran t_rise when v(out)=$&vhalf rise=1 td=99.5n
-    let decision_ns = (t_fall - t_strobe) * 1e9
-    let strobe_margin_ns = (t_sample - t_fall) * 1e9
-    let reset_margin_ns = (t_rise - t_sample) * 1e9
+    meas tran t_out when v(out)=$&vhalf rise=1 td=64n
+    let decision_ns = (t_out - 64e-9) * 1e9
+    let setup_margin_ns = (t_sample - t_out) * 1e9
+    if setup_margin_ns lt 0
+      echo "note: out rises after the sampling edge of clk_ff"
+    end
   end
 end
-
-* Print node levels just before the strobe, with the latch resolved, and in
-* the reset phase, for the empty crossing and the 1000 e one.
-let lvl_time = vector(6)
-let lvl_time[0] = 49.8e-9
-let lvl_time[1] = 50.6e-9
-let lvl_time[2] = 56e-9
-let lvl_time[3] = 74.8e-9
-let lvl_time[4] = 75.6e-9
-let lvl_time[5] = 81e-9
-let level = 0
-foreach node xcomp.out1 xcomp.b xcomp.x1 xcomp.x2 xcomp.tail xcomp.o1 xcomp.o2 out
-  let index = 0
-  set line = "level $node"
-  repeat 6
-    let when = lvl_time[index]
-    meas tran level find v($node) at=$&when
-    set line = "$line $&level"
-    let index = index + 1
-  end
-  echo "$line"
-end
 destroy
-
-* run the same pattern with the comparator disabled
-echo "running the hit pattern with the comparator disabled"
-alterparam en = 0
-reset
-save vdda vddd xcomp.o1 xcomp.o2 vdda_comp#branch vddd_comp#branch
-tran 20p 104n 0 50p
-meas tran o1_max max v(xcomp.o1) from=25.5n to=104n
-meas tran o2_max max v(xcomp.o2) from=25.5n to=104n
-let disabled_latch_v = o1_max
-if o2_max gt o1_max
-  let disabled_latch_v = o2_max
-end
-meas tran i_vdda avg i(vdda_comp) from=25.5n to=100.5n
-meas tran i_vddd avg i(vddd_comp) from=25.5n to=100.5n
-let disabled_power_uw = -(i_vdda * v(vdda)[0] + i_vddd * v(vddd)[0]) * 1e6
-destroy
-alterparam en = 1
 
 if vth_edge gt 0
   echo "note: vth_600 is at a bracket edge, so the pattern and the decision are not judged"
   let pattern_errors = 4
   let decision_ns = 1000
-  let strobe_margin_ns = -1000
-  let reset_margin_ns = -1000
+  let setup_margin_ns = -1000
+  let window_ns = -1000
 end
 
 * print the figures
@@ -306,13 +250,9 @@ echo "offset_mv = $&offset_mv"
 echo "offset_e = $&offset_e"
 echo "vth_600_mv = $&vth_600_mv"
 echo "decision_ns = $&decision_ns"
-echo "strobe_margin_ns = $&strobe_margin_ns"
-echo "reset_margin_ns = $&reset_margin_ns"
+echo "setup_margin_ns = $&setup_margin_ns"
+echo "window_ns = $&window_ns"
 echo "pattern_errors = $&pattern_errors"
-echo "power_uw = $&power_uw"
-echo "power_phase_uw = $&power_phase_uw"
-echo "disabled_power_uw = $&disabled_power_uw"
-echo "disabled_latch_v = $&disabled_latch_v"
 echo "r_az1_kohm = $&r_az1_kohm"
 echo "r_az2_kohm = $&r_az2_kohm"
 echo "zero_memory_mv = $&zero_memory_mv"

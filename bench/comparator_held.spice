@@ -11,11 +11,13 @@ Vaz2 az2_src 0 {az*vddd}
 Raz2 az2_src az2 1k
 Vaz2n az2n_src 0 {(1-az)*vddd}
 Raz2n az2n_src az2_n 1k
-Vstrobe strobe_src 0 {vddd}
-Rstrobe strobe_src strobe_n 1k
+Vstep step_src 0 {(1-az)*vddd}
+Rstep step_src step 1k
+Vstepn stepn_src 0 {az*vddd}
+Rstepn stepn_src step_n 1k
 Vvth vth_src 0 0.025
 Rvth vth_src vth 1k
-Xcomparator sf vth az1 az1_n az2 az2_n strobe_n vddd 0 decision vbp vbn vdda vddd 0 comparator
+Xcomparator sf vth az1 az1_n az2 az2_n step step_n decision vbp vbn vdda vddd 0 comparator
 Xw_decision decision 0 cparasitic c=1f
 
 * hold the floating nodes at their zeroed voltages

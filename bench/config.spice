@@ -11,7 +11,7 @@ Pixel mask and test injection
 .control
 let qsearch = 600
 let vth_lo = 0
-let vth_hi = 0.3
+let vth_hi = 0.2
 .endc
 .include bench/vth_search.spice
 
@@ -28,11 +28,11 @@ alterparam q2 = 1000
 alterparam q3 = 1000
 reset
 save hit xpixel.decision xpixel.inject
-tran 20p 128n 0 50p
-meas tran m1 find v(hit) at=52.5n
-meas tran m2 find v(hit) at=77.5n
-meas tran m3 find v(hit) at=102.5n
-meas tran m4 find v(hit) at=127.5n
+tran 20p 127n 0 50p
+meas tran m1 find v(hit) at=51n
+meas tran m2 find v(hit) at=76n
+meas tran m3 find v(hit) at=101n
+meas tran m4 find v(hit) at=126n
 meas tran seen2 find v(xpixel.decision) at=76n
 meas tran seen3 find v(xpixel.decision) at=101n
 let masked_errors = (m1 gt 0.5) + (m2 gt 0.5) + (m3 gt 0.5) + (m4 gt 0.5)
@@ -52,11 +52,11 @@ alterparam cfg_second = 0
 alterparam vcal = 14.57m
 reset
 save hit xpixel.inject
-tran 20p 128n 0 50p
-meas tran e1 find v(hit) at=52.5n
-meas tran e2 find v(hit) at=77.5n
-meas tran e3 find v(hit) at=102.5n
-meas tran e4 find v(hit) at=127.5n
+tran 20p 127n 0 50p
+meas tran e1 find v(hit) at=51n
+meas tran e2 find v(hit) at=76n
+meas tran e3 find v(hit) at=101n
+meas tran e4 find v(hit) at=126n
 meas tran enabled find v(xpixel.inject) at=35n
 let inject_errors = (e1 gt 0.5) + (e2 lt 0.5) + (e3 gt 0.5) + (e4 gt 0.5) + (enabled lt 0.5)
 echo "enabled: hit $&e1 $&e2 $&e3 $&e4"
@@ -67,11 +67,11 @@ echo "disabled injection, the same step"
 alterparam cfg_first = 0
 reset
 save hit xpixel.inject
-tran 20p 128n 0 50p
-meas tran n1 find v(hit) at=52.5n
-meas tran n2 find v(hit) at=77.5n
-meas tran n3 find v(hit) at=102.5n
-meas tran n4 find v(hit) at=127.5n
+tran 20p 127n 0 50p
+meas tran n1 find v(hit) at=51n
+meas tran n2 find v(hit) at=76n
+meas tran n3 find v(hit) at=101n
+meas tran n4 find v(hit) at=126n
 let inject_errors = inject_errors + (n1 gt 0.5) + (n2 gt 0.5) + (n3 gt 0.5) + (n4 gt 0.5)
 echo "disabled: hit $&n1 $&n2 $&n3 $&n4"
 

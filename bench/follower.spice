@@ -1,7 +1,7 @@
 Source follower block bench
 
 .param vdd=1.2 vddd=1.2
-.param az=1 hold_a=0.3 hold_b=0.3 rhold=100meg lift=0 loads=1
+.param az=1 hold_a=0.3 hold_b=0.3 rhold=100meg lift=0
 
 * supplies
 Vdda vdda 0 {vdd}
@@ -26,18 +26,6 @@ Xw_sf sf 0 cparasitic c=2f
 
 * comparator load
 .include bench/comparator_held.spice
-
-* Load with two more comparators for the flash converter. They hang on
-* 1 TOhm and load nothing unless loads is 3, which ties them to sf.
-Rload2 sf sf2 {1 + (3 - loads) * 1e12}
-Rload3 sf sf3 {1 + (3 - loads) * 1e12}
-Xcomparator2 sf2 vth az1 az1_n az2 az2_n strobe_n vddd 0 decision2 vbp vbn vdda vddd 0 comparator
-Xcomparator3 sf3 vth az1 az1_n az2 az2_n strobe_n vddd 0 decision3 vbp vbn vdda vddd 0 comparator
-Rhold_a2 xcomparator2.a hold_a_src {rhold}
-Rhold_b2 xcomparator2.b hold_b_src {rhold}
-Rhold_a3 xcomparator3.a hold_a_src {rhold}
-Rhold_b3 xcomparator3.b hold_b_src {rhold}
-.nodeset v(xcomparator2.a)={hold_a} v(xcomparator2.b)={hold_b} v(xcomparator3.a)={hold_a} v(xcomparator3.b)={hold_b}
 
 .control
 set num_threads=1

@@ -11,7 +11,7 @@ Hits in adjacent crossings
 .control
 let qsearch = 600
 let vth_lo = 0
-let vth_hi = 0.3
+let vth_hi = 0.2
 .endc
 .include bench/vth_search.spice
 
@@ -22,13 +22,13 @@ alterparam q2 = 1000
 alterparam q3 = 1000
 reset
 save hit
-tran 20p 153n 0 50p
-meas tran d0 find v(hit) at=27.5n
-meas tran d1 find v(hit) at=52.5n
-meas tran d2 find v(hit) at=77.5n
-meas tran d3 find v(hit) at=102.5n
-meas tran d4 find v(hit) at=127.5n
-meas tran d5 find v(hit) at=152.5n
+tran 20p 152n 0 50p
+meas tran d0 find v(hit) at=26n
+meas tran d1 find v(hit) at=51n
+meas tran d2 find v(hit) at=76n
+meas tran d3 find v(hit) at=101n
+meas tran d4 find v(hit) at=126n
+meas tran d5 find v(hit) at=151n
 
 * count crossings reported wrongly
 let errors = (d0 gt 0.5) + (d1 gt 0.5) + (d2 lt 0.5) + (d3 lt 0.5) + (d4 gt 0.5) + (d5 gt 0.5)

@@ -1,6 +1,6 @@
 Threshold shift with detector leakage
 
-.param vdd=1.2 vddd=1.2 cd=50f ileak=0 vth=0.095
+.param vdd=1.2 vddd=1.2 cd=50f ileak=0 vth=0.025
 .param q1=0 q2=0 q3=0 q4=0 q5=0 q6=0 q7=0 q8=0 q9=0
 .include netlist/pixel_channel.spice
 .include bench/channel_fixture.spice

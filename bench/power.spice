@@ -12,7 +12,7 @@ Channel power at 40 MHz
 .control
 let qsearch = 600
 let vth_lo = 0
-let vth_hi = 0.3
+let vth_hi = 0.2
 .endc
 .include bench/vth_search.spice
 

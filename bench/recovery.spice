@@ -13,7 +13,7 @@ Recovery after a large hit
 alterparam q1 = 1000
 reset
 save xdut.out
-tran 20p 53n 0 50p
+tran 20p 52n 0 50p
 meas tran base find v(xdut.out) at=38.5n
 meas tran peak max v(xdut.out) from=39n to=49.5n
 let gain_lone = (peak - base) / 1000
@@ -24,7 +24,7 @@ destroy
 alterparam q1 = 0
 let qsearch = 600
 let vth_lo = 0
-let vth_hi = 0.3
+let vth_hi = 0.2
 .endc
 .include bench/vth_search.spice
 
@@ -36,12 +36,12 @@ alterparam q3 = 1000
 reset
 save hit xpixel.xchannel.out
 tran 20p 6u 0 100p
-meas tran d0 find v(hit) at=27.5n
-meas tran d1 find v(hit) at=52.5n
-meas tran d2 find v(hit) at=77.5n
-meas tran d3 find v(hit) at=102.5n
-meas tran d4 find v(hit) at=127.5n
-meas tran d5 find v(hit) at=152.5n
+meas tran d0 find v(hit) at=26n
+meas tran d1 find v(hit) at=51n
+meas tran d2 find v(hit) at=76n
+meas tran d3 find v(hit) at=101n
+meas tran d4 find v(hit) at=126n
+meas tran d5 find v(hit) at=151n
 * count crossings reported wrongly
 let errors = (d0 gt 0.5) + (d1 gt 0.5) + (d2 lt 0.5) + (d3 lt 0.5) + (d4 gt 0.5) + (d5 gt 0.5)
 if vth_edge gt 0

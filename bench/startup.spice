@@ -19,7 +19,7 @@ Rramp ramp_s 0 1meg
 * the bias sets.
 XLcsa_load dcsa vbp vdda vdda sg13_lv_pmos w=16u l=2u ng=16
 XLcsa_boost dboost vbp vdda vdda sg13_lv_pmos w=2u l=2u
-XLcomp_load dout1 vbp vdda vdda sg13_lv_pmos w=5u l=2u ng=2
+XLcomp_load dout1 vbp vdda vdda sg13_lv_pmos w=8u l=2u ng=2
 XLfollower_sink dsf vbn 0 0 sg13_lv_nmos w=3u l=2u
 .include bench/tail_replica.spice
 XLfeedback_return din vbl dret dret sg13_lv_pmos w=0.5u l=1u

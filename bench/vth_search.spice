@@ -10,8 +10,8 @@ repeat 9
   alterparam vth = $&mid
   reset
   save hit
-  tran 20p 53n 0 50p
-  meas tran decided find v(hit) at=52.5n
+  tran 20p 52n 0 50p
+  meas tran decided find v(hit) at=51n
   if decided gt 0.5
     let lo = mid
   else

@@ -11,7 +11,7 @@ Transient of one hit
 .control
 let qsearch = 600
 let vth_lo = 0
-let vth_hi = 0.3
+let vth_hi = 0.2
 .endc
 .include bench/vth_search.spice
 
@@ -20,10 +20,10 @@ let vth_hi = 0.3
 alterparam top = 1
 alterparam q2 = 1000
 reset
-save clk hit xpixel.xchannel.out xpixel.xchannel.sf xpixel.xchannel.xcomparator_out1 xpixel.decision
+save clk hit xpixel.xchannel.out xpixel.xchannel.sf xpixel.xchannel.xcomparator_out2 xpixel.decision
 tran 20p 100n 0 50p
-wrdata hit_transient.txt v(clk) v(xpixel.xchannel.out) v(xpixel.xchannel.sf) v(xpixel.xchannel.xcomparator_out1) v(xpixel.decision) v(hit)
-meas tran reported find v(hit) at=77.5n
+wrdata hit_transient.txt v(clk) v(xpixel.xchannel.out) v(xpixel.xchannel.sf) v(xpixel.xchannel.xcomparator_out2) v(xpixel.decision) v(hit)
+meas tran reported find v(hit) at=76n
 let vth_mv = vth_found * 1000
 echo "vth_mv = $&vth_mv"
 echo "reported = $&reported"

@@ -341,7 +341,7 @@ Curves
 
 .. figure:: pixel_channel_layout.png
 
-   The drawn channel, 70.4 x 106.5 um. Source: ``make plots`` from the GDS
+   The drawn channel, 68.0 x 93.3 um. Source: ``make plots`` from the GDS
    that ``make layout`` builds.
 
 Every point of the characterisation, including the runs at Cd 0 and 100 fF
@@ -491,7 +491,7 @@ Layout
 
 The channel is drawn by one klayout.db script per block (``layout/``), on
 the kit's PCells and standard-cell layouts. The analog blocks form one
-column from the bump side, with the comparator's latch drawn as two mirrored halves and
+column from the bump side, with the comparator's ``and2`` beside stage 2 and
 the phase generator and decision flip-flop in one row under the comparator.
 The injection switch is drawn as its own block of 5.2 x 3.8 um. The pixel's
 logic is placed and routed by the kit's OpenROAD flow (``flow/``), whose

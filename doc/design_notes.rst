@@ -107,9 +107,52 @@ Stage 2 zero switch at ss_cold
 Comparator with a latch
 -----------------------
 
-The notes below belong to the comparator rebuilt around a clocked latch, on
-its schematic, with ``signoff sim signoff/pixel.toml comparator --corner
-CORNER --schematic`` unless a note says otherwise.
+A comparator rebuilt around a clocked latch was designed and drawn, and
+then kept out of the channel, because its threshold dispersion missed the
+specification's limit. The channel keeps the auto-zeroed two-stage
+comparator with its ``and2``. The latch comparator had stage 1 and its
+threshold step, a reference node ``b`` that stores stage 1's zeroed output,
+a PMOS-input latch strobed by ``clk``'s rising edge with its inputs isolated
+while it evaluates, a kick-cancelling capacitor and an enable, and a phase
+generator whose flip-flop clock follows ``clk`` by the latch's resolve time.
+On its schematic the pixel drew 15.2 uW at tt (9.09 uW from ``vdda``, 6.14
+uW from ``vddd``), ``hits`` gave no errors at the three corners, and the
+model put the noise at the decision at 98, 90 and 103 e at tt, ss_cold and
+ff_hot (kT/C 32.6, 32.8 and 31.4 e), so 79, 88 and 72 e of dispersion were
+allowed for a matrix average of 1e-6. The notes below record what failed.
+Figures come from its schematic, with ``signoff sim signoff/pixel.toml BENCH
+--corner CORNER --schematic``, unless a note says otherwise.
+
+Threshold dispersion
+   At a fixed ``vth`` of 95 mV the ``threshold`` bench over 30 mismatch
+   samples at tt gave 148 e rms (124 to 866 e), against 90 e. With the
+   earlier bias netlist it gave 110 e over 12 samples, so the bias was not
+   the cause. The comparator bench alone gave 0.73 mV rms of offset at a
+   ``vth`` of zero over 12 samples (about 55 e). In the channel, stage 1 has
+   not settled at the strobe, because the hit is still rising, so its gain
+   at the decision is near 10 rather than 19 and the latch's own offset of
+   about 11 mV rms reaches the input nearly whole. Stage 1 at 2 uA with 4 fF
+   gate capacitors gave 113 e over 12 samples, and a latch with 4u x 0.4u
+   inputs and 1u x 0.3u cross-coupled devices (6 to 7 mV rms alone) gave
+   87 e, at the limit, while drawing more than the 2.5 uW budget. An
+   auto-zeroed preamplifier between stage 1 and the latch, as the plan
+   allows, is the fix that remains.
+
+Phase generator on the extraction
+   The drawn phase generator with the rhigh delay drew 9.4 uW at tt against
+   3.6 uW on the schematic. The delayed clock rose in 2.8 ns (10 to 90 %)
+   with the extracted wiring, and the ``nand2`` that takes it conducted
+   through both halves for about a nanosecond on each edge, about 50 fC of
+   the 108 fC drawn at the rising edge. The extracted phase lines to the
+   comparator account for most of the rest.
+
+Latch outputs on the first drawing
+   The first drawing of the latch coupled its two outputs by 2.72 fF and
+   loaded ``o2`` with 2 fF more than ``o1``, and every crossing was reported
+   as a hit, even with 22 mV against it at the latch inputs. Outputs drawn
+   apart with shields between them gave 0.15 fF of coupling and matched
+   loads within 0.02 fF, and the comparator bench then passed on its
+   extraction, with 3.9 uW in the comparator.
 
 Latch resolve time against the flip-flop clock
    With the flip-flop clock two stacked gates after ``clk`` (0.43 ns at tt),
@@ -118,12 +161,12 @@ Latch resolve time against the flip-flop clock
    hit. At ss_cold the latch takes 0.7 to 0.9 ns for 5 to 12 mV at its
    inputs, so the clock needs about 1.4 ns there. Four stacked gates gave
    0.73 ns at tt and six gave 1.68 ns at ss_cold, but the six-stage chain
-   drew 7.4 uW, each stacked gate 0.7 uW. The delay is now an rhigh
+   drew 7.4 uW, each stacked gate 0.7 uW. The delay became an rhigh
    resistor of about 130 kOhm on the clock line into a ``nand2``: the clock
    edge is 1.06 ns late at tt, the strobe margin is 0.68, 0.97 and 0.45 ns
-   at tt, ss_cold and ff_hot, and the phase generator draws 3.59 uW at tt.
-   The resistance rises at cold and at the slow resistor corner, which
-   follows the latch's own slowing.
+   at tt, ss_cold and ff_hot, and the phase generator drew 3.59 uW at tt on
+   its schematic. The resistance rises at cold and at the slow resistor
+   corner, which follows the latch's own slowing.
 
 Latch offset
    A PMOS-input latch with 2u x 0.13u input devices and minimum cross-coupled
@@ -133,8 +176,8 @@ Latch offset
    1.5 % of a 0.13 um gate). Larger devices brought 6 to 7 mV but drew
    2.3 uW. Stage 1 with its weak diode load had a gain of only 5.7 at
    1.5 uA, which would have put the latch's offset at 1.8 mV at ``a``. The
-   diode is gone and the input device is 2u x 0.5u, for a gain near 19, and
-   the latch uses 2u x 0.2u inputs and 0.5u x 0.2u cross-coupled devices,
+   diode was removed and the input device made 2u x 0.5u, for a gain near
+   19 when settled, and the latch used 2u x 0.2u inputs and 0.5u x 0.2u cross-coupled devices,
    about 10 mV rms, so about 0.5 mV rms at ``a``.
 
 Kickback onto out1 and b
@@ -143,16 +186,17 @@ Kickback onto out1 and b
    by 245 mV and ``b`` (20 fF) by 110 mV, so a hit that had put ``out1``
    43 mV below ``b`` before the strobe was read as an empty crossing. Equal
    capacitance on ``b`` did not track the stage's output. The latch gates
-   are now isolated from ``out1`` and ``b`` by NMOS switches on ``strobe_n``
+   were then isolated from ``out1`` and ``b`` by NMOS switches on ``strobe_n``
    while the latch evaluates, each gate holding its sample on 8 fF, so the
    kick lands on two equal nodes. The offset at a ``vth`` of zero went from
    9.3 mV to 0.26 mV at the follower output at tt.
 
 Three comparators on the follower
    The follower bench loaded by three held comparators gave a time constant
-   of 5.75 ns at tt, against 3.5 ns. The sink now draws 1.1 uA instead of
-   0.75 uA and the filter capacitor is 18 fF instead of 30 fF, which gives
-   3.41 ns. ENC at Cd 50 fF rose from 76.0 to 84.2 e at tt.
+   of 5.75 ns at tt, against 3.5 ns. A sink of 1.1 uA instead of 0.75 uA
+   and a filter capacitor of 18 fF instead of 30 fF gave 3.41 ns, and ENC at
+   Cd 50 fF rose from 76.0 to 84.2 e at tt. The drawn comparator loaded the
+   follower more, 6.09 ns with three. The channel's follower is unchanged.
 
 Threshold step kick
    A cancelling capacitor sized by charge balance alone (Cth times Cc over
@@ -161,7 +205,7 @@ Threshold step kick
    output up by several hundred mV, which pulls ``a`` further through the
    Miller capacitance of the input device. Sweeping the capacitor gave 1.04,
    0.87, 0.61, 0.37 and 0.10 mV for 1.2, 1.35, 1.58, 1.8 and 2.1 um squares,
-   and 2.1 um is drawn.
+   and 2.1 um was drawn. On the extraction the same capacitor left 1.16 mV.
 
 Krummenacher feedback
 ---------------------

@@ -273,7 +273,7 @@ No requirement was eased.
        its transition. The budget at tt on the extracted layout is 2.5 uW
        for the comparator, 3 uW for the phase generator and 18 uW for the
        pixel.
-     - Later, with the comparator redesign (``comparator_redesign`` in
+     - Later, with the comparator redesign (``latch_comparator`` in
        ``signoff/pending``): the ``power`` row, the project
        row ``power_mismatch`` (every one of 20 mismatch samples at tt, at
        one fixed ``vth``, under 25 uW) and the ``comparator`` bench's own
@@ -316,7 +316,7 @@ No requirement was eased.
      - The start-up kick stays on until the core nears its operating point.
        The bench takes the ramp time as a parameter and loads the bias as
        the channel does.
-     - Later, with the comparator redesign (``comparator_redesign`` in
+     - Later, with the comparator redesign (``latch_comparator`` in
        ``signoff/pending``): the project row ``bias_startup_fast_ramp`` at a 10 ns ramp at every corner. Today the
        ``bias_startup`` row covers the 1 us ramp only.
    * - 21
@@ -365,7 +365,7 @@ No requirement was eased.
      - The latch is strobed by the rising edge of ``clk``, the flip-flops
        follow on ``clk_ff`` after the latch's resolve time and setup, and
        the zero switches close and the latch resets after the hold.
-     - Later, with the comparator redesign (``comparator_redesign`` in
+     - Later, with the comparator redesign (``latch_comparator`` in
        ``signoff/pending``): the ``comparator`` bench's ``strobe_margin_ns`` (strobe to ``clk_ff``) and ``reset_margin_ns``
        (``clk_ff`` to reset) at every corner and in the crossing runs, and
        the ``adjacent_hits`` row at every corner.
@@ -409,7 +409,7 @@ No requirement was eased.
        the strobe, or with latch devices large enough.
      - The ``dispersion`` row over 30 mismatch samples with every device
        varied covers it today. Later, with the comparator redesign
-       (``comparator_redesign`` in ``signoff/pending``): the
+       (``latch_comparator`` in ``signoff/pending``): the
        ``comparator`` bench's latch offset ``latch_offset_mv`` at every
        corner.
    * - 28

@@ -1,83 +1,53 @@
-# Auto-zeroed comparator with a clocked latch
+# Auto-zeroed comparator
 
-import pya
+from kit import gate_contact, label, place, rect, shapes_of, via, via_stack, wire
 
-from kit import label, place, rect, shapes_of, via, via_stack, wire
+# rows and tracks, in um
+BUS = {"near": -0.9, "far": -1.4}
+BOTTOM = -1.75
+VSS_Y = 0.0
+PAD_Y = 0.75
+ROW_Y = 1.4
+UPPER_Y = 3.2
+L2_Y = 3.55
+NODE_Y = 2.0
+OUT_Y = 2.95
+VTH_Y = 1.95
+PLATE_Y = 2.5
+WELL_Y = 2.89
+VDDA_Y = 8.2
+TIE_Y = 5.5
+TOP = 8.9
 
-# NMOS row with its gates below, PMOS row flipped above with its gates on top,
-# and the drains and sources meeting on Metal2 tracks in the channel between
-ROW2_TOP = 12.1
-PAD_OFFSET = 0.65
-TRACK = {k: 2.6 + 0.65 * k for k in range(11)}
-BOTTOM_BUS = {k: -1.4 - 0.65 * k for k in range(6)}
-TOP_BUS = {k: ROW2_TOP + 1.4 + 0.65 * k for k in range(6)}
-BOTTOM = BOTTOM_BUS[5] - 0.75
-TOP = TOP_BUS[5] + 0.45
-
-# capacitor array, unit pitch and the slot of Cth
+# capacitor array, unit pitch and the slots of Cth and the empty corner
 UNIT = 1.58
 PITCH = 3.0
-ARRAY_Y = -1.0
-CTH_SLOT = (3, 1)
+COLUMNS = 4
+ROWS = 3
+CTH_SLOT = (3, 0)
+EMPTY_SLOT = (0, 2)
 
-# columns of the phase ports and of their jumpers to the top buses
-PORT_X = {net: 13.5 + 0.7 * k for k, net in enumerate(["az1", "az1_n", "az2", "az2_n", "en", "en_n"])}
-PHASE_BUS = {"az1": 0, "az1_n": 1, "az2": 2, "az2_n": 3, "en": 4, "en_n": 5}
-KICK_RISER_X = 12.5
-
-# left edges of the device groups, and the latch's axis
-THRESHOLD_X = 18.0
-SWITCH_PITCH = 1.31
-STAGE1_X = 26.8
-LOAD_X = 29.6
-REFERENCE_X = 35.6
-AXIS = 50.4
-RIGHT = AXIS + 15.9
+# left edges of the device groups
+THRESHOLD_X = 12.4
+STAGE1_X = THRESHOLD_X + 4.18
+M1_X = STAGE1_X + 7.3
+C2_X = M1_X + 2.6
+STAGE2_X = C2_X + 3.0
+M2_X = STAGE2_X + 5.35
+GATE_X = M2_X + 2.4
+RIGHT = GATE_X + 2.9
 
 
-class Device:
-    """A placed transistor: its Metal1 strips and gate fingers in the parent's um."""
-
-    def __init__(self, drawing, instance, row):
-        self.row = row
-        self.strips = [strip.bbox() for strip in shapes_of(drawing, instance, "Metal1")]
-        self.strips.sort(key=lambda b: b.left)
-        self.gates = sorted((g.bbox() for g in shapes_of(drawing, instance, "GatPoly")), key=lambda b: b.left)
-
-    def strip_x(self, index):
-        b = self.strips[index]
-        return (b.left + b.right) / 2000
-
-    def strip_end(self, index):
-        b = self.strips[index]
-        return b.top / 1000 - 0.1 if self.row == 1 else b.bottom / 1000 + 0.1
+def centre_x(shape):
+    return (shape.bbox().left + shape.bbox().right) / 2000
 
 
-class Wiring:
-    """Channel tracks and gate buses, each drawn once across the points it serves."""
-
-    def __init__(self, drawing, cell):
-        self.drawing = drawing
-        self.cell = cell
-        self.lines = {}
-
-    def reach(self, layer, net, y, x):
-        self.lines.setdefault((layer, net, round(y, 3)), []).append(x)
-
-    def draw(self):
-        for (layer, net, y), xs in self.lines.items():
-            if max(xs) - min(xs) > 1e-6:
-                wire(self.drawing, self.cell, layer, [(min(xs), y), (max(xs), y)], width=0.4)
+def strip_x(drawing, instance):
+    return [centre_x(strip) for strip in shapes_of(drawing, instance, "Metal1")]
 
 
-def device(drawing, cell, kind, w, l, x, row, ng=1, mirror=False):
-    pcell = drawing.pcell(kind, w=w, l=l, ng=ng)
-    width = pya.Region(pcell.begin_shapes_rec(drawing.layer("Activ"))).bbox().width() / 1000
-    if row == 1:
-        instance = place(cell, pcell, x + width, 0, rotation=2, mirror=True) if mirror else place(cell, pcell, x, 0)
-    else:
-        instance = place(cell, pcell, x + width, ROW2_TOP, rotation=2) if mirror else place(cell, pcell, x, ROW2_TOP, mirror=True)
-    return Device(drawing, instance, row)
+def gate_of(drawing, instance):
+    return shapes_of(drawing, instance, "GatPoly")[0]
 
 
 def small_via(drawing, cell, x, y):
@@ -87,370 +57,284 @@ def small_via(drawing, cell, x, y):
     rect(drawing, cell, "Metal2", x - 0.155, y - 0.155, x + 0.155, y + 0.155)
 
 
-def gate_pad(drawing, cell, dev, finger=0):
-    """Contacted poly pad beyond the outer end of a gate finger; returns its centre."""
-    gate = dev.gates[finger]
+def pad_below(drawing, cell, instance):
+    """Gate pad at PAD_Y below the row, reached by a gate-wide poly neck."""
+    # Keep the pad clear of the wide contact ends of a 0.15 um device.
+    gate = gate_of(drawing, instance).bbox()
     x = (gate.left + gate.right) / 2000
-    left, right = gate.left / 1000, gate.right / 1000
-    if dev.row == 1:
-        y = -PAD_OFFSET
-        rect(drawing, cell, "GatPoly", left, y, right, gate.bottom / 1000 + 0.05)
-    else:
-        y = ROW2_TOP + PAD_OFFSET
-        rect(drawing, cell, "GatPoly", left, gate.top / 1000 - 0.05, right, y)
-    rect(drawing, cell, "GatPoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    rect(drawing, cell, "GatPoly", gate.left / 1000, PAD_Y, gate.right / 1000, gate.bottom / 1000 + 0.05)
+    rect(drawing, cell, "GatPoly", x - 0.15, PAD_Y - 0.15, x + 0.15, PAD_Y + 0.15)
+    rect(drawing, cell, "Cont", x - 0.08, PAD_Y - 0.08, x + 0.08, PAD_Y + 0.08)
+    small_via(drawing, cell, x, PAD_Y)
+    return x
+
+
+def pad_left(drawing, cell, instance):
+    """Gate pad beyond the left end of a gate turned horizontal."""
+    gate = gate_of(drawing, instance).bbox()
+    x = gate.left / 1000 - 0.14
+    y = (gate.bottom + gate.top) / 2000
+    rect(drawing, cell, "GatPoly", x - 0.15, y - 0.15, gate.left / 1000 + 0.05, y + 0.15)
     rect(drawing, cell, "Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
     small_via(drawing, cell, x, y)
     return x, y
 
 
-def gate_to_bus(drawing, cell, wiring, dev, net, bus_y, finger=0):
-    x, y = gate_pad(drawing, cell, dev, finger)
-    wire(drawing, cell, "Metal2", [(x, y), (x, bus_y)])
-    via(drawing, cell, "Metal2", x, bus_y)
-    wiring.reach("Metal1", net, bus_y, x)
-    return x
+def phase(drawing, cell, x, track, edge):
+    """Metal2 drop from a gate pad to its bus track, and on to the edge for the port."""
+    end = BOTTOM + 0.1 if edge else BUS[track]
+    wire(drawing, cell, "Metal2", [(x, PAD_Y + 0.05), (x, end)])
+    via(drawing, cell, "Metal2", x, BUS[track])
 
 
-def gate_drop(drawing, cell, dev, y):
-    """A gate pad dropped to a bus level drawn by its caller; returns the pad's x."""
-    x, pad_y = gate_pad(drawing, cell, dev)
-    wire(drawing, cell, "Metal2", [(x, pad_y), (x, y)])
-    via(drawing, cell, "Metal2", x, y)
-    return x
+def bus(drawing, cell, track, x1, x2):
+    wire(drawing, cell, "Metal1", [(x1, BUS[track]), (x2, BUS[track])], width=0.2)
 
 
-def strip_to_track(drawing, cell, wiring, dev, index, net, k):
-    x = dev.strip_x(index)
-    wire(drawing, cell, "Metal1", [(x, dev.strip_end(index)), (x, TRACK[k])])
-    via(drawing, cell, "Metal2", x, TRACK[k])
-    wiring.reach("Metal2", net, TRACK[k], x)
+def to_vss(drawing, cell, x, y):
+    wire(drawing, cell, "Metal1", [(x, y), (x, VSS_Y)])
 
 
-def connect(drawing, cell, wiring, dev, nets, gate=None):
-    """Strips to their channel tracks, given as (net, track) from left to right, and the gate to its bus."""
-    for index, (net, k) in enumerate(nets):
-        strip_to_track(drawing, cell, wiring, dev, index, net, k)
-
-    # bridge the pads of a dummy whose strips share a net, to avoid a notch
-    for index in range(len(nets) - 1):
-        if nets[index] == nets[index + 1]:
-            rect(drawing, cell, "Metal1", dev.strip_x(index), TRACK[nets[index][1]] - 0.2,
-                 dev.strip_x(index + 1), TRACK[nets[index][1]] + 0.2)
-    if gate:
-        net, bus = gate
-        bus_y = BOTTOM_BUS[bus] if dev.row == 1 else TOP_BUS[bus]
-        for finger in range(len(dev.gates)):
-            gate_to_bus(drawing, cell, wiring, dev, net, bus_y, finger)
+def up_to(drawing, cell, x, y, top):
+    wire(drawing, cell, "Metal1", [(x, y), (x, top)])
 
 
-def jumper(drawing, cell, wiring, x, ends):
-    """A Metal3 riser at x through ends given as (layer, net, y), each with its vias."""
-    ys = [y for _, _, y in ends]
-    wire(drawing, cell, "Metal3", [(x, min(ys)), (x, max(ys))])
-    for layer, net, y in ends:
-        if layer == "Metal1":
-            via(drawing, cell, "Metal2", x, y)
-        if layer != "Metal3":
-            via(drawing, cell, "Metal3", x, y)
-        if net:
-            wiring.reach(layer, net, y, x)
+def switch_cluster(drawing, cell, left, dummy_n_width="0.15u"):
+    """Zero switch pair and dummy pair at one floating node.
+
+    Returns the x of the output strips, the node strips and the gate pads.
+    """
+    switch_n = drawing.pcell("nmos", w="0.3u", l="0.13u", ng=1)
+    dummy_n = drawing.pcell("nmos", w=dummy_n_width, l="0.13u", ng=1)
+    switch_p = drawing.pcell("pmos", w="0.3u", l="0.13u", ng=1)
+    dummy_p = drawing.pcell("pmos", w="0.15u", l="0.13u", ng=1)
+
+    # place switch and dummy, then dummy and switch in the well
+    sn = place(cell, switch_n, left, ROW_Y)
+    dn = place(cell, dummy_n, left + 1.11, ROW_Y)
+    dp = place(cell, dummy_p, left + 2.68, ROW_Y)
+    sp = place(cell, switch_p, left + 3.85, ROW_Y)
+    rect(drawing, cell, "NWell", left + 2.37, ROW_Y - 0.31, left + 4.97, WELL_Y + 0.1)
+
+    # join the node strips on the node line
+    outer = [strip_x(drawing, sn)[0], strip_x(drawing, sp)[1]]
+    inner = strip_x(drawing, sn)[1:] + strip_x(drawing, dn) + strip_x(drawing, dp) + strip_x(drawing, sp)[:1]
+    for x in inner:
+        up_to(drawing, cell, x, ROW_Y + 0.15, NODE_Y)
+    wire(drawing, cell, "Metal1", [(inner[0], NODE_Y), (inner[-1], NODE_Y)])
+
+    # lift the switch outputs to the out track
+    for x in outer:
+        up_to(drawing, cell, x, ROW_Y + 0.15, OUT_Y)
+        via(drawing, cell, "Metal2", x, OUT_Y)
+
+    # drop the gates to the phase bus, the switches' phases on to the edge
+    xs = [pad_below(drawing, cell, device) for device in (sn, dn, dp, sp)]
+    phase(drawing, cell, xs[0], "near", True)
+    phase(drawing, cell, xs[2], "near", False)
+    bus(drawing, cell, "near", xs[0], xs[2])
+    phase(drawing, cell, xs[1], "far", False)
+    phase(drawing, cell, xs[3], "far", True)
+    bus(drawing, cell, "far", xs[1], xs[3])
+    return outer, inner, xs
 
 
-def capacitor_array(drawing, cell):
-    """Fifteen Cc units and Cth on one unit pitch, with Ckick above; returns the sheet's right edge."""
+def capacitors(drawing, cell):
     unit = drawing.pcell("cmim", w=f"{UNIT}u", l=f"{UNIT}u")
-    for column in range(4):
-        for row in range(4):
-            place(cell, unit, 0.6 + column * PITCH, ARRAY_Y + 0.6 + row * PITCH)
+    for column in range(COLUMNS):
+        for row in range(ROWS):
+            if (column, row) != EMPTY_SLOT:
+                place(cell, unit, 0.6 + column * PITCH, 0.6 + row * PITCH)
 
-    # join the Cc bottom plates on in around Cth
+    # join the Cc bottom plates around Cth and the empty corner
     edge = PITCH - 0.22
-    y0 = ARRAY_Y
-    rect(drawing, cell, "Metal5", 0, y0, 2 * PITCH + edge, y0 + 3 * PITCH + edge)
-    rect(drawing, cell, "Metal5", 2 * PITCH, y0, 3 * PITCH + edge, y0 + edge)
-    rect(drawing, cell, "Metal5", 2 * PITCH, y0 + 2 * PITCH, 3 * PITCH + edge, y0 + 3 * PITCH + edge)
+    rect(drawing, cell, "Metal5", 0, 0, 2 * PITCH + edge, PITCH + edge)
+    rect(drawing, cell, "Metal5", PITCH, PITCH, 3 * PITCH + edge, 2 * PITCH + edge)
 
     # Cover every unit's top plate with one TopMetal1 sheet, so that each unit
     # sees the same stray capacitance to its bottom plate and the Cth to Cc
     # ratio holds.
-    low, high = 0.6 - 0.03, 3 * PITCH + 0.6 + UNIT + 0.03
-    rect(drawing, cell, "TopMetal1", low, y0 + low, high, y0 + high)
-    return high
-
-
-def kick_capacitor(drawing, cell, side):
-    """Ckick above the array, top plate on in and bottom plate on plate_kick."""
-    bottom = ARRAY_Y + 3 * PITCH + 0.6 + UNIT + 0.03 + 1.64 + 0.1
-    left = 3 * PITCH + 0.6
-    place(cell, drawing.pcell("cmim", w=f"{side}u", l=f"{side}u"), left, bottom)
-
-    # join the top plate to the Cc bottom plates beside it, clear of the array's sheet
-    cover = max(side + 0.06, 1.64)
-    stack_x = left - 1.48
-    rect(drawing, cell, "TopMetal1", stack_x - 0.6, bottom - 0.03, left - 0.03 + cover, bottom - 0.03 + cover)
-    rect(drawing, cell, "Metal5", stack_x - 0.62, ARRAY_Y + 3 * PITCH, stack_x + 0.63, bottom + 1.0)
-    via_stack(drawing, cell, "Metal5", "TopMetal1", stack_x, bottom + 0.8)
-
-    # lead the bottom plate right to its riser
-    plate_y = bottom + 0.3
-    rect(drawing, cell, "Metal5", left, plate_y - 0.3, KICK_RISER_X + 0.3, plate_y + 0.3)
-    via_stack(drawing, cell, "Metal3", "Metal5", KICK_RISER_X, plate_y)
-    return plate_y
-
-
-def shunt_capacitor(drawing, cell, wiring, side, left, bottom, riser_x, net, vss_x):
-    """A MIM from net to vss over the devices, its top plate reached by the riser at riser_x."""
-    place(cell, drawing.pcell("cmim", w=f"{side}u", l=f"{side}u"), left, bottom)
-
-    # top plate up to a stack beyond the bottom plate, down the riser to the track
-    stack_y = bottom + side + 0.6 + 0.21 + 0.45
-    rect(drawing, cell, "TopMetal1", min(left - 0.03, riser_x - 0.82), bottom - 0.03,
-         max(left + side + 0.03, riser_x + 0.82), stack_y + 0.82)
-    via_stack(drawing, cell, "Metal3", "Metal5", riser_x, stack_y)
-    via_stack(drawing, cell, "Metal5", "TopMetal1", riser_x, stack_y)
-
-    # bottom plate down to the vss shield
-    shield = TRACK[2]
-    rect(drawing, cell, "Metal5", vss_x - 0.3, shield - 0.3, vss_x + 0.3, bottom - 0.3)
-    via_stack(drawing, cell, "Metal2", "Metal5", vss_x, shield)
-    wiring.reach("Metal2", "vss", shield, vss_x)
-    return stack_y
+    low, high = 0.6 - 0.03, 0.6 + UNIT + 0.03
+    rect(drawing, cell, "TopMetal1", low, low, 3 * PITCH + high, PITCH + high)
+    rect(drawing, cell, "TopMetal1", PITCH + low, low, 3 * PITCH + high, 2 * PITCH + high)
+    return 3 * PITCH + high
 
 
 def draw(drawing):
     cell = drawing.new_cell("comparator")
-    wiring = Wiring(drawing, cell)
-    nmos = lambda w, l, x, **kw: device(drawing, cell, "nmos", w, l, x, 1, **kw)
-    pmos = lambda w, l, x, **kw: device(drawing, cell, "pmos", w, l, x, 2, **kw)
-    link = lambda dev, nets, gate=None: connect(drawing, cell, wiring, dev, nets, gate)
 
-    # place Cc, Cth and Ckick
-    sheet_right = capacitor_array(drawing, cell)
-    kick_y = kick_capacitor(drawing, cell, 2.1)
-
-    # Cth's plate and Ckick's plate out to their tracks
+    # place Cc as ten units and Cth as one
+    sheet_right = capacitors(drawing, cell)
     cth_right = CTH_SLOT[0] * PITCH + PITCH - 0.22
-    via_stack(drawing, cell, "Metal2", "Metal5", cth_right - 0.3, TRACK[3])
-    wiring.reach("Metal2", "plate", TRACK[3], cth_right - 0.3)
-    jumper(drawing, cell, wiring, KICK_RISER_X, [("Metal2", "plate_kick", TRACK[4]), ("Metal3", None, kick_y)])
+    via_stack(drawing, cell, "Metal1", "Metal5", cth_right - 0.3, PLATE_Y)
+    rect(drawing, cell, "Metal1", cth_right - 0.5, PLATE_Y - 0.155, cth_right - 0.1, PLATE_Y + 0.155)
+    via_stack(drawing, cell, "Metal2", "Metal5", 0.3, 4.5)
+    rect(drawing, cell, "Metal2", 0.0, 4.3, 0.6, 4.7)
 
-    # threshold line enable and plate switches, NMOS under PMOS of the same nets
-    p = [THRESHOLD_X + SWITCH_PITCH * k for k in range(6)]
-    link(nmos("0.3u", "0.13u", p[0]), [("vth", 1), ("vth_en", 2)], ("en", 4))
-    link(pmos("0.3u", "0.13u", p[0]), [("vth", 1), ("vth_en", 2)], ("en_n", 4))
-    link(nmos("0.3u", "0.13u", p[1]), [("vth_en", 2), ("vss", 0)], ("en_n", 5))
-    link(nmos("0.3u", "0.13u", p[2]), [("vth_en", 2), ("plate", 3)], ("az2", 2))
-    link(pmos("0.3u", "0.13u", p[2]), [("vth_en", 2), ("plate", 3)], ("az2_n", 3))
-    link(nmos("0.3u", "0.13u", p[3]), [("plate", 3), ("vss", 0)], ("az2_n", 3))
-    link(nmos("0.3u", "0.13u", p[4]), [("vth_en", 2), ("plate_kick", 4)], ("az2_n", 3))
-    link(pmos("0.3u", "0.13u", p[4]), [("vth_en", 2), ("plate_kick", 4)], ("az2", 2))
-    link(nmos("0.3u", "0.13u", p[5]), [("plate_kick", 4), ("vss", 0)], ("az2", 2))
+    # place the threshold switches, Sth_p in a well of its own
+    t = THRESHOLD_X
+    nmos = drawing.pcell("nmos", w="0.3u", l="0.13u", ng=1)
+    sgnd = place(cell, nmos, t, ROW_Y)
+    sth_n = place(cell, nmos, t + 1.11, ROW_Y)
+    sth_p = place(cell, drawing.pcell("pmos", w="0.3u", l="0.13u", ng=1), t + 2.62, ROW_Y)
+    rect(drawing, cell, "NWell", t + 2.31, ROW_Y - 0.31, t + 3.74, WELL_Y + 0.1)
+    ground, plate_a = strip_x(drawing, sgnd)
+    plate_b, vth_a = strip_x(drawing, sth_n)
+    vth_b, plate_c = strip_x(drawing, sth_p)
 
-    # zero switch and dummies at a, and the same at b
-    for left, node, k, phase in ((STAGE1_X, "a", 2, "az1"), (REFERENCE_X, "b", 3, "az2")):
-        phase_n = phase + "_n"
-        dummy_x = left + SWITCH_PITCH
-        link(nmos("0.3u", "0.13u", left), [("out1", 1), (node, k)], (phase, PHASE_BUS[phase]))
-        link(pmos("0.3u", "0.13u", left), [("out1", 1), (node, k)], (phase_n, PHASE_BUS[phase_n]))
-        link(nmos("0.15u", "0.13u", dummy_x), [(node, k), (node, k)], (phase_n, PHASE_BUS[phase_n]))
-        link(pmos("0.15u", "0.13u", dummy_x), [(node, k), (node, k)], (phase, PHASE_BUS[phase]))
+    # run the plate line from the Cth stack over the switches
+    for x in (plate_a, plate_b, plate_c):
+        up_to(drawing, cell, x, ROW_Y + 0.15, PLATE_Y)
+    wire(drawing, cell, "Metal1", [(cth_right - 0.3, PLATE_Y), (plate_c, PLATE_Y)])
 
-    # stage 1: L1 over M1, their out1 strips in line
-    link(pmos("5u", "2u", LOAD_X, ng=2), [("vdda", 10), ("out1", 1), ("vdda", 10)], ("vbp", 5))
-    m1 = nmos("2u", "0.5u", LOAD_X + 2.38)
-    link(m1, [("out1", 1), ("vss", 0)])
-    gate_x, gate_y = gate_pad(drawing, cell, m1)
-    jumper(drawing, cell, wiring, gate_x, [("Metal2", None, gate_y), ("Metal2", "a", TRACK[2])])
+    # join vth under the plate line and take it to the left edge on Metal2
+    for x in (vth_a, vth_b):
+        up_to(drawing, cell, x, ROW_Y + 0.15, VTH_Y)
+    wire(drawing, cell, "Metal1", [(vth_a, VTH_Y), (vth_b, VTH_Y)])
+    vth_x = (vth_a + vth_b) / 2
+    via(drawing, cell, "Metal2", vth_x, VTH_Y)
+    wire(drawing, cell, "Metal2", [(vth_x, VTH_Y), (0.0, VTH_Y)])
 
-    # a up to the Cc top plates
-    a_x = STAGE1_X + 2.5
-    via_stack(drawing, cell, "Metal2", "Metal5", a_x, TRACK[2])
-    via_stack(drawing, cell, "Metal5", "TopMetal1", a_x, TRACK[2])
-    wiring.reach("Metal2", "a", TRACK[2], a_x)
-    rect(drawing, cell, "TopMetal1", sheet_right - 1.0, TRACK[2] - 0.82, a_x + 0.82, TRACK[2] + 0.82)
+    # jog the Sgnd source left to vss, clear of its gate pad
+    wire(drawing, cell, "Metal1", [(ground, ROW_Y + 0.1), (ground, ROW_Y - 0.08), (t - 0.32, ROW_Y - 0.08), (t - 0.32, VSS_Y)])
 
-    # latch halves, mirror images about the axis
-    halves = {}
-    for side in (1, -1):
-        mirror = side < 0
-        own = "2" if side > 0 else "1"
-        entry = "b" if side > 0 else "out1"
-        entry_track = 3 if side > 0 else 1
-        out = "out" if side > 0 else "dummy"
+    # drop step and step_n to the bus
+    xs = [pad_below(drawing, cell, device) for device in (sgnd, sth_n, sth_p)]
+    phase(drawing, cell, xs[0], "near", True)
+    phase(drawing, cell, xs[2], "near", False)
+    bus(drawing, cell, "near", xs[0], xs[2])
+    phase(drawing, cell, xs[1], "far", True)
+    step_x, step_n_x = xs[0], xs[1]
 
-        def at(offset, width):
-            return AXIS + offset if side > 0 else AXIS - offset - width
+    # place the stage 1 switches at a, and stack a up to the top plates
+    s1 = STAGE1_X
+    out1_ends, a_strips, az1_xs = switch_cluster(drawing, cell, s1, dummy_n_width="0.22u")
+    a_x = (a_strips[0] + a_strips[-1]) / 2
+    via_stack(drawing, cell, "Metal1", "Metal5", a_x, NODE_Y)
+    via_stack(drawing, cell, "Metal5", "TopMetal1", a_x, NODE_Y)
+    rect(drawing, cell, "TopMetal1", sheet_right - 1.0, NODE_Y - 0.82, a_x + 0.82, NODE_Y + 0.82)
 
-        def order(nets):
-            return nets if side > 0 else list(reversed(nets))
+    # turn M1 on its side, gate on a from the left
+    m1 = place(cell, drawing.pcell("nmos", w="2u", l="0.3u", ng=1), M1_X, ROW_Y, rotation=1)
+    m1_gate_x, m1_gate_y = pad_left(drawing, cell, m1)
+    via(drawing, cell, "Metal2", a_strips[-1], NODE_Y)
+    wire(drawing, cell, "Metal2", [(a_strips[-1], NODE_Y), (m1_gate_x, NODE_Y), (m1_gate_x, m1_gate_y)])
+    m1_strips = shapes_of(drawing, m1, "Metal1")
+    m1_source_y = (m1_strips[0].bbox().bottom + m1_strips[0].bbox().top) / 2000
+    m1_drain_y = (m1_strips[1].bbox().bottom + m1_strips[1].bbox().top) / 2000
+    to_vss(drawing, cell, M1_X - 0.15, m1_source_y)
 
-        link(nmos("0.3u", "0.13u", at(1.2, 0.81), mirror=mirror), order([(entry, entry_track), ("g" + own, 4)]), ("strobe_n", 1))
-        link(pmos("2u", "0.2u", at(1.2, 0.88), mirror=mirror), order([("tail", 8), ("x" + own, 5)]), ("g" + own, 0))
-        link(nmos("0.15u", "0.13u", at(2.8, 0.87), mirror=mirror), order([("x" + own, 5), ("vss", 0)]), ("strobe_n", 1))
-        link(nmos("0.15u", "0.13u", at(6.0, 0.87), mirror=mirror), order([("o" + own, 6), ("vss", 0)]), ("strobe_n", 1))
-        devices = {
-            "pair_p": pmos("0.5u", "0.2u", at(2.8, 0.88), mirror=mirror),
-            "pair_n": nmos("0.5u", "0.2u", at(4.4, 0.88), mirror=mirror),
-            "inverter_p": pmos("0.3u", "0.13u", at(7.6, 0.81), mirror=mirror),
-            "inverter_n": nmos("0.6u", "0.13u", at(7.6, 0.81), mirror=mirror),
-        }
-        link(devices["pair_p"], order([("x" + own, 5), ("o" + own, 6)]))
-        link(devices["pair_n"], order([("vss", 0), ("o" + own, 6)]))
-        link(devices["inverter_p"], order([(out, 7), ("vddd", 9)]))
-        link(devices["inverter_n"], order([(out, 7), ("vss", 0)]))
-        halves[side] = devices
+    # stand L1 over M1, its drain down onto the M1 drain strip
+    load_x = M1_X - 3.53
+    l1 = place(cell, drawing.pcell("pmos", w="8u", l="2u", ng=2), load_x, UPPER_Y)
+    source_left, drain, source_right = strip_x(drawing, l1)
+    up_to(drawing, cell, drain, UPPER_Y + 0.5, m1_drain_y)
+    via(drawing, cell, "Metal2", drain, OUT_Y)
+    for x in (source_left, source_right):
+        up_to(drawing, cell, x, UPPER_Y + 3.8, VDDA_Y)
+    bias_pads = [gate_contact(drawing, cell, gate, "top") for gate in shapes_of(drawing, l1, "GatPoly")]
+    wire(drawing, cell, "Metal1", [bias_pads[0], bias_pads[1]])
+    vbp_x, vbp_y = bias_pads[0]
+    via(drawing, cell, "Metal2", vbp_x, vbp_y)
+    wire(drawing, cell, "Metal2", [(vbp_x, vbp_y), (vbp_x, TOP)])
 
-        # g up to the input gate and its capacitor
-        g_x = AXIS + side * 2.44
-        g_left = AXIS + 1.84 if side > 0 else AXIS - 1.84 - 2.2
-        stack_y = shunt_capacitor(drawing, cell, wiring, 2.2, g_left, 4.7, g_x, "g" + own, AXIS + side * 4.34)
-        jumper(drawing, cell, wiring, g_x, [("Metal2", "g" + own, TRACK[4]), ("Metal3", None, stack_y), ("Metal1", "g" + own, TOP_BUS[0])])
+    # place the weak diode beside M1
+    m1d = place(cell, drawing.pcell("nmos", w="0.15u", l="1u", ng=1), M1_X + 0.5, ROW_Y)
+    m1d_source, m1d_drain = strip_x(drawing, m1d)
+    to_vss(drawing, cell, m1d_source, ROW_Y + 0.15)
+    diode_x, diode_y = gate_contact(drawing, cell, gate_of(drawing, m1d), "top")
+    wire(drawing, cell, "Metal1", [(diode_x, diode_y), (m1d_drain, diode_y)])
+    up_to(drawing, cell, m1d_drain, ROW_Y + 0.15, OUT_Y)
+    via(drawing, cell, "Metal2", m1d_drain, OUT_Y)
 
-    # The outputs cross over on their own bus levels, so that o1 and o2 never
-    # share a level where both span the axis. Each output rises beside the
-    # axis, with a vss shield on the axis between the two risers.
-    cross_levels = {1: (BOTTOM_BUS[2], TOP_BUS[2]), -1: (BOTTOM_BUS[0], TOP_BUS[4])}
-    for side in (1, -1):
-        net = "o2" if side > 0 else "o1"
-        bottom_y, top_y = cross_levels[side]
-        riser_x = AXIS + side * 0.9
-        jumper(drawing, cell, wiring, riser_x, [("Metal1", None, bottom_y), ("Metal2", net, TRACK[6]), ("Metal1", None, top_y)])
-        for name, y in (("pair_n", bottom_y), ("pair_p", top_y)):
-            gate_x = gate_drop(drawing, cell, halves[-side][name], y)
-            wire(drawing, cell, "Metal1", [(riser_x, y), (gate_x, y)], width=0.4)
+    # place C2, bottom plate on the out1 track
+    place(cell, drawing.pcell("cmim", w="3.6u", l="3.6u"), C2_X + 0.6, OUT_Y + 0.3)
+    via_stack(drawing, cell, "Metal2", "Metal5", C2_X + 0.3, OUT_Y)
+    wire(drawing, cell, "Metal2", [(out1_ends[0], OUT_Y), (C2_X + 0.3, OUT_Y)])
 
-        # feed its own inverter from a second riser on short stubs
-        stub_x = AXIS + side * 7.2
-        jumper(drawing, cell, wiring, stub_x, [("Metal1", None, BOTTOM_BUS[0]), ("Metal2", net, TRACK[6]), ("Metal1", None, TOP_BUS[0])])
-        for name, y in (("inverter_n", BOTTOM_BUS[0]), ("inverter_p", TOP_BUS[0])):
-            gate_x = gate_drop(drawing, cell, halves[side][name], y)
-            wire(drawing, cell, "Metal1", [(stub_x, y), (gate_x, y)], width=0.4)
+    # place the stage 2 switches at b, and stack b up to C2's top plate
+    s2 = STAGE2_X
+    out2_ends, b_strips, az2_xs = switch_cluster(drawing, cell, s2)
+    b_x = s2 + 2.33
+    via_stack(drawing, cell, "Metal1", "Metal5", b_x, NODE_Y)
+    via_stack(drawing, cell, "Metal5", "TopMetal1", b_x, NODE_Y)
+    rect(drawing, cell, "TopMetal1", C2_X + 1.14, NODE_Y - 0.82, b_x + 0.82, OUT_Y + 1.8)
 
-    # Run strobe_n and strobe_tail as far left as right of the crossing, so
-    # that both outputs see the same length of each beside their buses.
-    wiring.reach("Metal1", "strobe_n", BOTTOM_BUS[1], AXIS - 8.2)
-    wiring.reach("Metal1", "strobe_tail", TOP_BUS[3], AXIS - 2.6)
+    # Stand the stage 2 load above the out tracks, gate from below, so that its
+    # gate pad on b stays clear of out2.
+    l2 = place(cell, drawing.pcell("pmos", w="0.45u", l="1u", ng=1), s2 + 0.66, L2_Y)
+    l2_source, l2_drain = strip_x(drawing, l2)
+    l2_gate_x, l2_gate_y = gate_contact(drawing, cell, gate_of(drawing, l2), "bottom")
+    wire(drawing, cell, "Metal1", [(l2_gate_x, NODE_Y), (l2_gate_x, l2_gate_y)])
+    up_to(drawing, cell, l2_source, L2_Y + 0.2, VDDA_Y)
+    up_to(drawing, cell, l2_drain, L2_Y + 0.2, OUT_Y)
+    via(drawing, cell, "Metal2", l2_drain, OUT_Y)
 
-    # shield b from the outputs' tracks with vss on both sides
-    for side in (1, -1):
-        strip_x = AXIS + side * 4.55
-        wire(drawing, cell, "Metal1", [(strip_x, TRACK[0]), (strip_x, TRACK[5])])
-        for k, inner in ((4, 3.15), (5, 3.6)):
-            via(drawing, cell, "Metal2", strip_x, TRACK[k])
-            wire(drawing, cell, "Metal2", [(AXIS + side * inner, TRACK[k]), (AXIS + side * 8.4, TRACK[k])], width=0.4)
-    wiring.reach("Metal2", "vss", TRACK[2], AXIS + 8.6)
+    # place M2, gate on b over the out2 strip
+    m2 = place(cell, drawing.pcell("nmos", w="0.2u", l="1u", ng=1), M2_X, ROW_Y)
+    m2_source, m2_drain = strip_x(drawing, m2)
+    to_vss(drawing, cell, m2_source, ROW_Y + 0.15)
+    m2_gate_x, m2_gate_y = gate_contact(drawing, cell, gate_of(drawing, m2), "top")
+    small_via(drawing, cell, m2_gate_x, m2_gate_y)
+    via(drawing, cell, "Metal2", b_strips[-1], NODE_Y)
+    wire(drawing, cell, "Metal2", [(b_strips[-1], NODE_Y), (m2_gate_x, NODE_Y), (m2_gate_x, m2_gate_y)])
+    up_to(drawing, cell, m2_drain, ROW_Y + 0.15, OUT_Y)
+    via(drawing, cell, "Metal2", m2_drain, OUT_Y)
+    wire(drawing, cell, "Metal2", [(out2_ends[0], OUT_Y), (m2_drain, OUT_Y)])
 
-    # Carry b and out1 on past the right half, so that o2's drains cross them
-    # as often as o1's do on the left and neither input takes more kick.
-    wiring.reach("Metal2", "b", TRACK[3], AXIS + 7.6)
-    wiring.reach("Metal2", "out1", TRACK[1], AXIS + 5.5)
+    # stand the output gate on the vss rail, A from the M2 drain
+    place(cell, drawing.standard_cell("sg13g2_and2_1"), GATE_X, 0)
+    a_pin_y = 0.68
+    wire(drawing, cell, "Metal1", [(m2_drain, ROW_Y + 0.1), (m2_drain, a_pin_y), (GATE_X + 0.45, a_pin_y)])
 
-    # shield the input gates' risers from the outputs' risers with vddd
-    for side in (1, -1):
-        wire(drawing, cell, "Metal3", [(AXIS + side * 1.5, TRACK[4] - 0.3), (AXIS + side * 1.5, TOP_BUS[0] + 0.3)])
-        via(drawing, cell, "Metal3", AXIS + side * 1.5, TRACK[9])
+    # take the and2 B pin to az2_n on the far track
+    b_pin_x, b_pin_y = GATE_X + 0.975, 1.65
+    small_via(drawing, cell, b_pin_x, b_pin_y)
+    wire(drawing, cell, "Metal2", [(b_pin_x, b_pin_y), (b_pin_x, BUS["far"])])
+    via(drawing, cell, "Metal2", b_pin_x, BUS["far"])
+    bus(drawing, cell, "far", az2_xs[3], b_pin_x)
 
-    # shield the outputs' risers from each other with vss on the axis
-    wire(drawing, cell, "Metal3", [(AXIS, BOTTOM_BUS[2]), (AXIS, TOP_BUS[4])])
-    for k in (0, 2):
-        via(drawing, cell, "Metal3", AXIS, TRACK[k])
+    # take out from the and2 X pin to the bottom edge
+    x_pin_x, x_pin_y = GATE_X + 2.025, 2.65
+    small_via(drawing, cell, x_pin_x, x_pin_y)
+    wire(drawing, cell, "Metal2", [(x_pin_x, x_pin_y), (x_pin_x, BOTTOM)])
 
-    # tail device on the axis
-    link(pmos("2u", "0.13u", AXIS - 0.405), [("tail", 8), ("vddd", 9)], ("strobe_tail", 3))
+    # cover the loads and the PMOS switches with one well
+    rect(drawing, cell, "NWell", THRESHOLD_X + 2.31, WELL_Y, s2 + 4.97, VDDA_Y + 0.4)
 
-    # enable of the tail's gate, beyond the right half
-    enable_x = AXIS + 10.0
-    link(nmos("0.3u", "0.13u", enable_x), [("strobe_tail", 5), ("strobe_n", 4)], ("en", 4))
-    link(pmos("0.3u", "0.13u", enable_x), [("strobe_tail", 5), ("strobe_n", 4)], ("en_n", 5))
-    link(pmos("0.3u", "0.13u", enable_x + 1.6), [("strobe_tail", 5), ("vddd", 9)], ("en", 4))
-    jumper(drawing, cell, wiring, enable_x - 0.55, [("Metal2", "strobe_tail", TRACK[5]), ("Metal1", "strobe_tail", TOP_BUS[3])])
-    jumper(drawing, cell, wiring, enable_x - 0.4, [("Metal1", "strobe_n", BOTTOM_BUS[1]), ("Metal2", "strobe_n", TRACK[4])])
-    jumper(drawing, cell, wiring, enable_x + 3.6, [("Metal1", "en", BOTTOM_BUS[4]), ("Metal1", "en", TOP_BUS[4])])
-    jumper(drawing, cell, wiring, enable_x + 4.3, [("Metal1", "en_n", BOTTOM_BUS[5]), ("Metal1", "en_n", TOP_BUS[5])])
+    # Keep the well ties inside the buried layer that the deck derives from a
+    # wide well, because a tie's own buried layer that sticks out of it makes a
+    # sliver under 1 um.
+    ntap = drawing.pcell("ntap1", w="1u", l="1u")
+    for x in (STAGE1_X + 1.0, C2_X + 1.0, s2 + 2.5):
+        place(cell, ntap, x, TIE_Y)
+        wire(drawing, cell, "Metal1", [(x + 0.5, TIE_Y + 0.5), (x + 0.5, VDDA_Y)], width=0.3)
 
-    # Cb over the reference switches, its bottom plate on the shield
-    b_x = REFERENCE_X + 3.4
-    stack_y = shunt_capacitor(drawing, cell, wiring, 3.6, REFERENCE_X + 0.2, 3.7 + 0.6, b_x, "b", REFERENCE_X - 0.3)
-    jumper(drawing, cell, wiring, b_x, [("Metal2", "b", TRACK[3]), ("Metal3", None, stack_y)])
+    # draw the rails and substrate ties
+    rect(drawing, cell, "Metal1", 0.0, VSS_Y - 0.22, RIGHT, VSS_Y + 0.22)
+    rect(drawing, cell, "Metal1", THRESHOLD_X, VDDA_Y - 0.2, RIGHT, VDDA_Y + 0.2)
+    ptap = drawing.pcell("ptap1", w="1u", l="1u")
+    for x in (1.0, 5.0, 9.0, M1_X - 1.6, C2_X + 1.0):
+        place(cell, ptap, x, VSS_Y - 0.5)
 
-    # phases from their ports up to the PMOS buses
-    for net, x in PORT_X.items():
-        bus = PHASE_BUS[net]
-        wire(drawing, cell, "Metal2", [(x, BOTTOM_BUS[bus]), (x, BOTTOM + 0.1)])
-        via(drawing, cell, "Metal2", x, BOTTOM_BUS[bus])
-        wiring.reach("Metal1", net, BOTTOM_BUS[bus], x)
-        label(drawing, cell, "Metal2", net, x, BOTTOM + 0.15, size=0.2)
-        top = {"az1": 0, "az1_n": 1, "az2": 2, "az2_n": 3, "en_n": 4}.get(net)
-        if top is not None:
-            jumper(drawing, cell, wiring, x, [("Metal1", net, BOTTOM_BUS[bus]), ("Metal1", net, TOP_BUS[top])])
+    # run the and2 supply to the right edge
+    rect(drawing, cell, "Metal1", GATE_X + 2.2, 3.56, RIGHT, 4.0)
 
-        # Widen the short drop from the lowest bus on Metal2 and Metal3, so that
-        # the via pads of the level above leave no notch against the bus via.
-        if bus == 5:
-            for metal in ("Metal2", "Metal3"):
-                rect(drawing, cell, metal, x - 0.2, BOTTOM + 0.1, x + 0.2, BOTTOM_BUS[bus])
-
-    # strobe_n and out on the bottom edge
-    wire(drawing, cell, "Metal2", [(AXIS, BOTTOM_BUS[1]), (AXIS, BOTTOM + 0.1)])
-    via(drawing, cell, "Metal2", AXIS, BOTTOM_BUS[1])
-    wiring.reach("Metal1", "strobe_n", BOTTOM_BUS[1], AXIS)
-    label(drawing, cell, "Metal2", "strobe_n", AXIS, BOTTOM + 0.15, size=0.2)
-    out_x = AXIS + 8.85
-    jumper(drawing, cell, wiring, out_x, [("Metal2", "out", TRACK[7]), ("Metal2", None, BOTTOM + 0.25)])
-    label(drawing, cell, "Metal2", "out", out_x, BOTTOM + 0.25, size=0.2)
-
-    # vbp up from the first L1 finger to the top edge, vbn a bare stub beside it
-    vbp_x = LOAD_X + 1.34
-    wire(drawing, cell, "Metal2", [(vbp_x, TOP_BUS[5]), (vbp_x, TOP)])
+    # label the phases and out on the bottom edge, in and vth on the left
+    port_y = BOTTOM + 0.15
+    for net, x in (("step", step_x), ("step_n", step_n_x), ("az1", az1_xs[0]), ("az1_n", az1_xs[3]),
+                   ("az2", az2_xs[0]), ("az2_n", az2_xs[3]), ("out", x_pin_x)):
+        label(drawing, cell, "Metal2", net, x, port_y, size=0.2)
+    label(drawing, cell, "Metal2", "in", 0.3, 4.5, size=0.2)
+    label(drawing, cell, "Metal2", "vth", 0.3, VTH_Y, size=0.2)
     label(drawing, cell, "Metal2", "vbp", vbp_x, TOP - 0.15, size=0.2)
+
+    # Give vbn a bare stub for its port, because no device here uses it.
     wire(drawing, cell, "Metal2", [(vbp_x + 1.0, TOP - 0.8), (vbp_x + 1.0, TOP)])
     label(drawing, cell, "Metal2", "vbn", vbp_x + 1.0, TOP - 0.15, size=0.2)
 
-    # one well for each PMOS supply, with pSD over each PMOS group
-    low = ROW2_TOP - 2.5 - 0.31
-    vdda_right = REFERENCE_X + SWITCH_PITCH + 0.87 + 0.31
-    vddd_left, vddd_right = AXIS - 8.41 - 0.31, AXIS + 12.41 + 0.31
-    rect(drawing, cell, "NWell", THRESHOLD_X - 0.31, low, vdda_right, ROW2_TOP + 0.31)
-    rect(drawing, cell, "NWell", vddd_left, low, vddd_right, ROW2_TOP + 0.31)
-    for left, right in ((THRESHOLD_X, THRESHOLD_X + 4 * SWITCH_PITCH + 0.81), (STAGE1_X, REFERENCE_X + SWITCH_PITCH + 0.87),
-                        (AXIS - 3.68, AXIS + 3.68), (AXIS + 10.0, AXIS + 12.41)):
-        rect(drawing, cell, "pSD", left - 0.18, ROW2_TOP - 2.5 - 0.3, right + 0.18, ROW2_TOP + 0.3)
-
-    # Give each well tie a square of well reaching 1.6 um past it, so that the
-    # buried layer that the deck derives from a wide well holds the tie's own.
-    ntap = drawing.pcell("ntap1", w="1u", l="1u")
-    tie_y = ROW2_TOP - 1.2
-    for x, net, k in ((STAGE1_X - 1.9, "vdda", 10), (AXIS + 5.14, "vddd", 9), (AXIS - 6.14, "vddd", 9)):
-        place(cell, ntap, x, tie_y)
-        rect(drawing, cell, "NWell", x - 1.6, min(low, tie_y - 1.6), x + 2.6, tie_y + 2.6)
-        wire(drawing, cell, "Metal1", [(x + 0.5, tie_y + 0.2), (x + 0.5, TRACK[k])], width=0.3)
-        via(drawing, cell, "Metal2", x + 0.5, TRACK[k])
-        wiring.reach("Metal2", net, TRACK[k], x + 0.5)
-    ptap = drawing.pcell("ptap1", w="1u", l="1u")
-    for x in (PORT_X["az1"] - 0.2, REFERENCE_X + 3.0, RIGHT - 2.0):
-        place(cell, ptap, x, 0.0)
-        wire(drawing, cell, "Metal1", [(x + 0.5, 0.9), (x + 0.5, TRACK[0])], width=0.3)
-        via(drawing, cell, "Metal2", x + 0.5, TRACK[0])
-        wiring.reach("Metal2", "vss", TRACK[0], x + 0.5)
-
-    # run the shield beside out1 and b, and the supplies, to the right edge
-    shield_x = REFERENCE_X - 0.9
-    wiring.reach("Metal2", "vss", TRACK[2], shield_x)
-    wire(drawing, cell, "Metal1", [(shield_x, TRACK[2]), (shield_x, TRACK[0])])
-    via(drawing, cell, "Metal2", shield_x, TRACK[2])
-    via(drawing, cell, "Metal2", shield_x, TRACK[0])
-    for net, k in (("vss", 0), ("vddd", 9), ("vdda", 10)):
-        wiring.reach("Metal2", net, TRACK[k], RIGHT - 0.3)
-        label(drawing, cell, "Metal2", net, RIGHT - 0.3, TRACK[k])
-
-    # vth and in on the left edge
-    wiring.reach("Metal2", "vth", TRACK[1], 0.3)
-    label(drawing, cell, "Metal2", "vth", 0.3, TRACK[1], size=0.2)
-    in_y = ARRAY_Y + 3 * PITCH + 1.5
-    via_stack(drawing, cell, "Metal2", "Metal5", 0.3, in_y)
-    rect(drawing, cell, "Metal2", 0.0, in_y - 0.2, 0.6, in_y + 0.2)
-    label(drawing, cell, "Metal2", "in", 0.3, in_y, size=0.2)
-
-    wiring.draw()
+    # label the supplies on the right edge
+    for net, y in (("vss", VSS_Y), ("vddd", 3.78), ("vdda", VDDA_Y)):
+        via(drawing, cell, "Metal2", RIGHT - 0.3, y)
+        label(drawing, cell, "Metal2", net, RIGHT - 0.3, y)
     return cell

@@ -8,7 +8,7 @@ def draw(drawing):
 
     # follower over sink, sources and drains in one column
     follow = place(cell, drawing.pcell("nmos", w="2u", l="2u", ng=1), 0, 0)
-    sink = place(cell, drawing.pcell("nmos", w="4.4u", l="2u", ng=1), 0, -6)
+    sink = place(cell, drawing.pcell("nmos", w="3u", l="2u", ng=1), 0, -6)
     follow_left, follow_right = shapes_of(drawing, follow, "Metal1")
     sink_left, sink_right = shapes_of(drawing, sink, "Metal1")
 
@@ -34,9 +34,9 @@ def draw(drawing):
     wire(drawing, cell, "Metal1", [(-1.5, -6.1), (-1.5, -7.4)], width=0.3)
 
     # output filter, top plate on out, bottom plate on vss
-    place(cell, drawing.pcell("cmim", w="3.4u", l="3.4u"), 4.2, -4.2)
+    place(cell, drawing.pcell("cmim", w="4.42u", l="4.42u"), 4.2, -5.2)
     via_stack(drawing, cell, "Metal1", "Metal5", 3.8, -6.6)
-    rect(drawing, cell, "Metal5", 3.6, -6.8, 4.0, -3.6)
+    rect(drawing, cell, "Metal5", 3.6, -6.8, 4.0, -4.6)
     wire(drawing, cell, "Metal1", [(3.8, -6.6), (3.8, -7.4)], width=0.3)
     via_stack(drawing, cell, "Metal5", "TopMetal1", 6.4, 1.4)
     rect(drawing, cell, "TopMetal1", 5.5, -1.6, 7.3, 1.4)

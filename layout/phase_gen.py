@@ -1,41 +1,44 @@
 # Comparator phase generator
 
-from kit import label, place, rect, shapes_of, via, wire
+from kit import label, place, rect, via, wire
 
-# Cells from left to right: the nand2 that takes the delayed clock, then the
-# gates that take az1_n, so that every net inside the row runs to a
-# neighbour. Only clk spans the row, from the first gate to the strobe.
+# Cells from left to right. The step pair sits under the comparator's
+# threshold switches and the flip-flop clock at the right end beside the
+# flip-flop. This order keeps the wiring inside the row short, which sets the
+# generator's share of the channel power.
 ROW = [
-    ("az1_n", "sg13g2_nand2_1"),
-    ("az1", "sg13g2_inv_1"),
-    ("clk_ff", "sg13g2_inv_1"),
-    ("az2", "sg13g2_nand2_1"),
+    ("step", "sg13g2_nor2_1"),
+    ("step_n", "sg13g2_nand2_1"),
     ("az2_n", "sg13g2_inv_1"),
-    ("strobe", "sg13g2_nand2_1"),
+    ("az1", "sg13g2_inv_1"),
+    ("az2", "sg13g2_nand2_1"),
+    ("slow2", "sg13g2_nand4_1"),
+    ("slow1", "sg13g2_nor4_1"),
+    ("clk_b", "sg13g2_inv_1"),
+    ("clk_ff", "sg13g2_inv_1"),
 ]
 
 # pins of each cell and their nets
 PINS = {
-    "az1_n": {"A": "clk", "B": "clk_late", "Y": "az1_n"},
-    "az1": {"A": "az1_n", "Y": "az1"},
-    "clk_ff": {"A": "az1_n", "Y": "clk_ff"},
-    "az2": {"B": "az1_n", "Y": "az2"},
+    "step": {"A": "az2", "B": "step_n", "Y": "step"},
+    "step_n": {"B": "az2_n", "Y": "step_n"},
     "az2_n": {"A": "az2", "Y": "az2_n"},
-    "strobe": {"A": "clk", "B": "az2_n", "Y": "strobe_n"},
+    "az1": {"A": "az1_n", "Y": "az1"},
+    "az2": {"B": "az1_n", "Y": "az2"},
+    "slow2": {"D": "slow1", "Y": "az1_n"},
+    "slow1": {"A": "clk_b", "Y": "slow1"},
+    "clk_b": {"A": "clk", "Y": "clk_b"},
+    "clk_ff": {"A": "clk_b", "Y": "clk_ff"},
 }
 
 # where a via sits on a tall output pin, in the cell's own um
-OUTPUT_Y = {"sg13g2_nor4_1": 2.7, "sg13g2_nand2_1": 2.6, "sg13g2_inv_1": 2.6}
+OUTPUT_Y = {"clk_b": 1.0, "slow1": 2.7, "az2": 2.6, "az2_n": 2.6}
 PIN_Y = 2.9
 
-OUTPUTS = ["az1", "az1_n", "az2", "az2_n", "strobe_n", "clk_ff"]
-TRACKS = {"az1_n": -0.75, "az2_n": -0.75, "az2": -1.25, "clk": -1.75}
-
-# delay resistor under the tracks, turned so that both ends face left
-RESISTOR_X = 0.3
-RESISTOR_Y = -2.6
-LATE_Y = -2.2
-CLK_X = -0.4
+OUTPUTS = ["step", "step_n", "az1", "az1_n", "az2", "az2_n", "clk_ff"]
+TRACKS = {"az2": -0.75, "clk_b": -0.75, "az2_n": -1.25, "slow1": -1.25, "az1_n": -1.75}
+# step_n runs inside the row between the input and output pin vias
+ROW_TRACK = 2.3
 RAIL_VDD = 3.78
 TOP = 4.5
 BOTTOM = -2.1
@@ -85,57 +88,63 @@ def draw(drawing):
         x += kit_cell.bbox().width() / 1000 - 0.48
 
     # lift the outputs to the top edge, drop inputs and fanout to the tracks
-    ends = {"clk": [CLK_X]}
-    late_pin = None
-    for name, kind in ROW:
+    ends = {}
+    vias = {}
+    for name, _ in ROW:
         left, kit_cell = origins[name]
         boxes = pins_of(drawing, kit_cell)
         for pin, net in PINS[name].items():
             box = boxes[pin]
             px = snap(left + (box.left + box.right) / 2000)
             if pin == "Y":
-                py = OUTPUT_Y.get(kind, PIN_Y)
+                py = OUTPUT_Y.get(name, PIN_Y)
             else:
                 py = snap((box.bottom + box.top) / 2000)
             pin_via(drawing, cell, px, py)
-            if net == "clk_late":
-                late_pin = (px, py)
-                continue
             top = TOP if net in OUTPUTS and pin == "Y" else py
-            bottom = TRACKS.get(net, py)
+            bottom = TRACKS[net] if net in TRACKS else py
+            if net == "clk":
+                bottom = BOTTOM + 0.1
             wire(drawing, cell, "Metal2", [(px, bottom), (px, top)])
+            vias.setdefault(net, []).append((px, py, pin))
             if net in TRACKS:
                 track_via(drawing, cell, px, TRACKS[net])
                 ends.setdefault(net, []).append(px)
             if net in OUTPUTS and pin == "Y":
                 label(drawing, cell, "Metal2", net, px, TOP - 0.15, size=0.2)
+            if net == "clk":
+                label(drawing, cell, "Metal2", net, px, BOTTOM + 0.15, size=0.2)
 
-    # place the delay resistor, its ends at the left
-    resistor = place(cell, drawing.pcell("rhigh", w="0.5u", l="8u", b=5), RESISTOR_X, RESISTOR_Y, rotation=3)
-    contacts = sorted((shape.bbox() for shape in shapes_of(drawing, resistor, "Metal1")), key=lambda box: -box.top)
-    late_end, clk_end = [(box.center().x / 1000, box.center().y / 1000) for box in contacts]
-
-    # join the upper end to the nand2's B input under the tracks
-    px, py = late_pin
-    wire(drawing, cell, "Metal1", [(late_end[0], late_end[1]), (late_end[0], LATE_Y), (px, LATE_Y)], width=0.2)
-    track_via(drawing, cell, px, LATE_Y)
-    wire(drawing, cell, "Metal2", [(px, LATE_Y), (px, py)])
-
-    # take the lower end left and up to the clock track
-    rect(drawing, cell, "Metal1", CLK_X - 0.155, clk_end[1] - 0.155, clk_end[0], clk_end[1] + 0.155)
-    track_via(drawing, cell, CLK_X, clk_end[1])
-    wire(drawing, cell, "Metal2", [(CLK_X, clk_end[1]), (CLK_X, TRACKS["clk"])])
-    track_via(drawing, cell, CLK_X, TRACKS["clk"])
-    label(drawing, cell, "Metal2", "clk", CLK_X, clk_end[1], size=0.2)
-
-    # run the tracks under the vss rail, each net on its own stretch
+    # run the tracks under the vss rail
     for net, xs in ends.items():
-        if len(xs) > 1:
-            wire(drawing, cell, "Metal1", [(min(xs), TRACKS[net]), (max(xs), TRACKS[net])], width=0.2)
+        wire(drawing, cell, "Metal1", [(min(xs), TRACKS[net]), (max(xs), TRACKS[net])], width=0.2)
 
-    # tie the az2 nand2's A input high on Metal1 to a VDD strap
-    left, _ = origins["az2"]
-    rect(drawing, cell, "Metal1", left + 1.34, 1.9, left + 1.6, 2.08)
+    # run step_n from its output across to the nor2 inside the row
+    (out_x, out_y, _), (in_x, in_y, _) = sorted(vias["step_n"], key=lambda v: v[2] != "Y")
+    wire(drawing, cell, "Metal2", [(out_x, out_y), (out_x, ROW_TRACK), (in_x, ROW_TRACK), (in_x, in_y)])
+
+    # tie the nand2 inputs high on Metal1 to a VDD strap
+    for name in ("step_n", "az2"):
+        left, _ = origins[name]
+        rect(drawing, cell, "Metal1", left + 1.34, 1.9, left + 1.6, 2.08)
+
+    # Join the nand4's tied inputs with a Metal1 bar, filling the notches it
+    # leaves, and lift it to VDD on Metal2, because the output runs between
+    # those pins and the VDD straps.
+    left, _ = origins["slow2"]
+    rect(drawing, cell, "Metal1", left + 0.84, 1.59, left + 2.24, 1.85)
+    rect(drawing, cell, "Metal1", left + 1.84, 1.43, left + 1.965, 1.59)
+    pin_via(drawing, cell, left + 1.3, 1.72)
+    wire(drawing, cell, "Metal2", [(left + 1.3, 1.72), (left + 1.3, RAIL_VDD)])
+    pin_via(drawing, cell, left + 1.3, RAIL_VDD)
+
+    # tie the nor4 inputs low the same way, down to VSS
+    left, _ = origins["slow1"]
+    rect(drawing, cell, "Metal1", left + 0.835, 1.455, left + 2.32, 1.735)
+    rect(drawing, cell, "Metal1", left + 1.3, 1.735, left + 1.41, 1.905)
+    pin_via(drawing, cell, left + 1.5, 1.595)
+    wire(drawing, cell, "Metal2", [(left + 1.5, 1.595), (left + 1.5, 0.0)])
+    pin_via(drawing, cell, left + 1.5, 0.0)
 
     # run the rails on to the left edge for the supply ports
     rect(drawing, cell, "Metal1", LEFT, -0.22, 0.0, 0.22)

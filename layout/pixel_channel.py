@@ -13,9 +13,9 @@ PLACEMENT = {
     "feedback": (26.6, 0.0, True),
     "csa": (29.4, 0.0, False),
     "follower": (53.0, 6.0, False),
-    "comparator": (66.3, -23.0, True),
+    "comparator": (62.0, -14.0, True),
     "bias": (44.6, 19.5, True),
-    "phase_gen": (60.82, -39.2, True),
+    "phase_gen": (52.66, -26.0, True),
 }
 
 
@@ -57,10 +57,8 @@ def draw(drawing):
 
     # place the blocks
     ports = {}
-    blocks = {}
     for name, (x, y, mirrored) in PLACEMENT.items():
         block = importlib.import_module(name).draw(drawing)
-        blocks[name] = block
         place(cell, block, x, y, rotation=2 if mirrored else 0, mirror=mirrored)
         for port, (px, py) in block_ports(drawing, block).items():
             ports[name, port] = (x - px if mirrored else x + px, y + py)
@@ -97,8 +95,8 @@ def draw(drawing):
 
     # threshold input
     x, y = at("comparator", "vth")
-    route(drawing, cell, [(x, y), (x + 1.0, y)])
-    label(drawing, cell, "Metal3", "vth", x + 1.0, y)
+    route(drawing, cell, [(x, y), (64.0, y)])
+    label(drawing, cell, "Metal3", "vth", 64.0, y)
 
     # bias lines
     route(drawing, cell, [at("bias", "vbp"), (47.0, at("bias", "vbp")[1]), (47.0, -3.9), (at("comparator", "vbp")[0], -3.9), at("comparator", "vbp")])
@@ -110,7 +108,7 @@ def draw(drawing):
 
     # vdda trunks left and right, joined over the bias
     left, right, top = -0.6, 64.6, 64.4
-    route(drawing, cell, [(left, at("comparator", "vdda")[1]), (left, top), (right, top), (right, 9.2)])
+    route(drawing, cell, [(left, -5.8), (left, top), (right, top), (right, 9.2)])
     route(drawing, cell, [at("bias", "vdda"), (at("bias", "vdda")[0], top)])
     route(drawing, cell, [at("feedback", "vdda"), (left, at("feedback", "vdda")[1])])
     route(drawing, cell, [at("csa", "vdda"), (at("csa", "vdda")[0], 14.2), (right, 14.2)])
@@ -128,7 +126,7 @@ def draw(drawing):
     label(drawing, cell, "Metal3", "vss", 10.0, vss_y)
 
     # decision flip-flop at the left end of the phase generator's row
-    latch_x, latch_y = 22.42, -39.2
+    latch_x, latch_y = 22.42, -26.0
     place(cell, drawing.standard_cell("sg13g2_dfrbpq_1"), latch_x, latch_y)
     pins = {"D": (0.43, 1.48), "CLK": (6.72, 1.68), "RESET_B": (2.45, 1.74), "Q": (12.5, 2.625)}
     latch = {name: (latch_x + x, latch_y + y) for name, (x, y) in pins.items()}
@@ -136,12 +134,12 @@ def draw(drawing):
         pin_via(drawing, cell, x, y)
 
     # phase lines, each on its own track between the row and the comparator
-    tracks = {"az1": -30.5, "az1_n": -31.2, "az2": -31.9, "az2_n": -32.6, "strobe_n": -33.3}
+    tracks = {"step": -16.6, "step_n": -17.3, "az1": -18.0, "az1_n": -18.7, "az2": -19.4, "az2_n": -20.1}
     for net, track in tracks.items():
         start, end = at("phase_gen", net), at("comparator", net)
         route(drawing, cell, [start, (start[0], track), (end[0], track), end])
     start = at("phase_gen", "clk_ff")
-    route(drawing, cell, [start, (start[0], -34.0), (latch["CLK"][0], -34.0), latch["CLK"]], drop=(True, True))
+    route(drawing, cell, [start, (start[0], -20.8), (latch["CLK"][0], -20.8), latch["CLK"]], drop=(True, True))
 
     # decision down to D on Metal2
     x, y = at("comparator", "out")
@@ -156,14 +154,8 @@ def draw(drawing):
     route(drawing, cell, [(x, y), (-3.0, y)])
     label(drawing, cell, "Metal3", "rst_n", -3.0, y)
     x, y = latch["Q"]
-    route(drawing, cell, [(x, y), (x, latch_y - 2.5)])
-    label(drawing, cell, "Metal3", "hit", x, latch_y - 2.5)
-
-    # bridge the row's rails from the flip-flop to the phase generator
-    flip_flop_right = latch_x + drawing.standard_cell("sg13g2_dfrbpq_1").bbox().width() / 1000
-    phase_left = PLACEMENT["phase_gen"][0] - blocks["phase_gen"].bbox().right / 1000
-    for rail_y in (latch_y, latch_y + 3.78):
-        rect(drawing, cell, "Metal1", flip_flop_right - 0.5, rail_y - 0.22, phase_left + 0.5, rail_y + 0.22)
+    route(drawing, cell, [(x, y), (x, -28.5)])
+    label(drawing, cell, "Metal3", "hit", x, -28.5)
 
     # logic supply and ground of the row, on its rails under the flip-flop
     rail_x = latch_x + 4.5
@@ -171,13 +163,7 @@ def draw(drawing):
     pin_via(drawing, cell, rail_x, vddd_y)
     pin_via(drawing, cell, rail_x, vss_row_y)
     x, y = at("comparator", "vddd")
-    route(drawing, cell, [(x, y), (-1.4, y), (-1.4, vddd_y), (rail_x, vddd_y)])
-    label(drawing, cell, "Metal3", "vddd", -1.0, y)
+    route(drawing, cell, [(x, y), (20.5, y), (20.5, vddd_y), (rail_x, vddd_y)])
+    label(drawing, cell, "Metal3", "vddd", 21.0, y)
     route(drawing, cell, [(rail_x, vss_row_y), (-2.2, vss_row_y), (-2.2, at("comparator", "vss")[1])])
-
-    # tie the comparator's enable on
-    x, y = at("comparator", "en")
-    route(drawing, cell, [(x, y), (x, -29.1), (-1.4, -29.1)], drop=(True, False))
-    x, y = at("comparator", "en_n")
-    route(drawing, cell, [(x, y), (x, -29.8), (-2.2, -29.8)], drop=(True, False))
     return cell

@@ -82,31 +82,26 @@ def channel_wiring(netlist):
 
 def decision_budget(run, dt, temperature, gain):
     """Noise at the decision in electrons. The comparator's response is the held
-    comparator's transfer to stage 1's output, normalised at 1 MHz, and the
-    latch compares that output with the reference stored on node b."""
+    comparator's transfer to stage 2, normalised at 1 MHz."""
     frequency = run.frequency
-    response = run.transfer["out1"] / run.transfer["out1"][0]
+    response = run.transfer["out2"] / run.transfer["out2"][0]
     follower = noise.decision_noise(frequency, run.output, dt, response)
     unfiltered = noise.decision_noise(frequency, run.output, dt)
 
-    # Take the comparator's own noise as what stage 1 has beyond the follower's
+    # Take the comparator's own noise as what stage 2 has beyond the follower's
     # share. Near 1 MHz the two nearly cancel and the difference can dip below zero.
-    carried = run.output * np.abs(run.transfer["out1"]) ** 2
-    own_density = np.clip(run.comparator_output - carried, 0.0, None) / abs(run.transfer["out1"][0]) ** 2
+    carried = run.output * np.abs(run.transfer["out2"]) ** 2
+    own_density = np.clip(run.comparator_output - carried, 0.0, None) / abs(run.transfer["out2"][0]) ** 2
     own = math.sqrt(noise.integrate(frequency, own_density))
 
-    # Refer kT/C to the follower output: node a through its own transfer, and
-    # the reference b and the two latch gates through stage 1's, since they
-    # sit beside stage 1's output at the latch.
-    node_capacitance = {node: capacitance(run.admittance[node], decks.ADMITTANCE_FREQUENCY) for node in ("a", "b")}
-    for node, farads in node_capacitance.items():
-        if farads <= 0:
+    # refer kT/C of both zeros to the follower output
+    sampled = []
+    for node in ("a", "b"):
+        node_capacitance = capacitance(run.admittance[node], decks.ADMITTANCE_FREQUENCY)
+        if node_capacitance <= 0:
             raise spice.SimulationError(f"node {node} shows no capacitance at {decks.ADMITTANCE_FREQUENCY:g} Hz")
-    through_stage = abs(run.transfer["out1"][0])
-    sampled = [noise.sampled_noise(node_capacitance["a"], temperature) / abs(run.transfer["a"][0]),
-               noise.sampled_noise(node_capacitance["b"], temperature) / through_stage]
-    sampled += [noise.sampled_noise(decks.LATCH_GATE_CAPACITANCE, temperature) / through_stage] * 2
-    ktc = math.sqrt(sum(value ** 2 for value in sampled))
+        sampled.append(noise.sampled_noise(node_capacitance, temperature) / abs(run.transfer[node][0]))
+    ktc = math.hypot(*sampled)
 
     return {
         "cds_e": follower / gain,

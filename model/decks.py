@@ -13,16 +13,11 @@ HIT_START = 2e-9
 CHANNEL_HIT = 39e-9
 ADMITTANCE_FREQUENCY = 5e6
 
-# Each latch gate holds its sample on XCg1 or XCg2 of the comparator while the
-# latch evaluates. The node is isolated only then, so its capacitance is taken
-# from the drawn capacitor, 8 fF, rather than measured in the held deck.
-LATCH_GATE_CAPACITANCE = 8e-15
-
 # top-level nets, blocks and instances of each deck that the channel also has
-AMPLIFIER_NETS = ["in", "out", "sf", "cal", "decision", "az1", "az1_n", "az2", "az2_n", "strobe_n",
+AMPLIFIER_NETS = ["in", "out", "sf", "cal", "decision", "az1", "az1_n", "az2", "az2_n", "step", "step_n",
                   "vth", "vbp", "vbn", "vkt", "vbl", "vdda", "vddd"]
 AMPLIFIER_BLOCKS = {"xcsa": "csa", "xfeedback": "feedback", "xfollower": "follower", "xcomparator": "comparator"}
-COMPARATOR_NETS = ["out", "sf", "clk", "clk_ff", "az1", "az1_n", "az2", "az2_n", "strobe_n", "decision",
+COMPARATOR_NETS = ["out", "sf", "clk", "clk_ff", "az1", "az1_n", "az2", "az2_n", "step", "step_n", "decision",
                    "hit", "rst_n", "vth", "vbp", "vbn", "vkt", "vbl", "vdda", "vddd"]
 COMPARATOR_BLOCKS = {"xfollower": "follower", "xcomparator": "comparator", "xphase": "phase_gen"}
 COMPARATOR_INSTANCES = ["xfollower", "xcomparator", "xphase", "xlatch"]
@@ -30,7 +25,7 @@ FLIP_FLOP = "sg13g2_dfrbpq_1"
 
 # search brackets and step counts
 STEP_BRACKET = (-0.015, 0.035)
-VTH_BRACKET = (0.0, 0.3)
+VTH_BRACKET = (0.0, 0.15)
 COMPARATOR_STEPS = 12
 CHANNEL_HALF_WIDTH = 300.0
 CHANNEL_STEPS = 10
@@ -168,7 +163,7 @@ def amplifier(corner, cd, wiring):
     transfer_table = spice.read_table(folder / "transfer.txt", 12)
     if not (np.allclose(frequency_comparator, frequency) and np.allclose(transfer_table[:, 0], frequency)):
         raise spice.SimulationError(f"{folder}: the noise and transfer frequencies differ")
-    sf, node_a, node_b, out1 = complex_columns(transfer_table, 4)
+    sf, node_a, node_b, out2 = complex_columns(transfer_table, 4)
     admittance = {}
     for node in ("a", "b"):
         table = spice.read_table(folder / f"admittance_{node}.txt", 3)
@@ -176,7 +171,7 @@ def amplifier(corner, cd, wiring):
     hit = spice.read_table(folder / "hit.txt", 4)
     return Amplifier(cd=cd, frequency=frequency, output=output ** 2, inputs=inputs ** 2,
                      comparator_output=comparator_output ** 2,
-                     transfer={"a": node_a / sf, "b": node_b / sf, "out1": out1 / sf},
+                     transfer={"a": node_a / sf, "b": node_b / sf, "out2": out2 / sf},
                      admittance=admittance, vnoise=vnoise,
                      time=hit[:, 0], out=hit[:, 1], sf=hit[:, 3])
 

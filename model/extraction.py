@@ -19,8 +19,8 @@ CHANNEL_NETS = {
     "csa": "in out vbp vdda vss",
     "feedback": "in out in vbl vkt vdda vss",
     "follower": "out sf vbn vdda vss",
-    "comparator": "sf vth az1 az1_n az2 az2_n strobe_n vddd vss decision vbp vbn vdda vddd vss",
-    "phase_gen": "clk clk_ff az1 az1_n az2 az2_n strobe_n vddd vss",
+    "comparator": "sf vth az1 az1_n az2 az2_n step step_n decision vbp vbn vdda vddd vss",
+    "phase_gen": "clk clk_ff az1 az1_n az2 az2_n step step_n vddd vss",
     "sg13g2_dfrbpq_1": "hit clk_ff decision rst_n vddd vss",
 }
 

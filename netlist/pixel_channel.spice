@@ -9,11 +9,10 @@ Xbias vbp vbn vkt vbl vdda vss bias
 Xcsa in out vbp vdda vss csa
 Xfeedback in out in vbl vkt vdda vss feedback
 Xfollower out sf vbn vdda vss follower
-* The single comparator is always enabled.
-Xcomparator sf vth az1 az1_n az2 az2_n strobe_n vddd vss decision vbp vbn vdda vddd vss comparator
+Xcomparator sf vth az1 az1_n az2 az2_n step step_n decision vbp vbn vdda vddd vss comparator
 
 * phases and decision
-Xphase clk clk_ff az1 az1_n az2 az2_n strobe_n vddd vss phase_gen
+Xphase clk clk_ff az1 az1_n az2 az2_n step step_n vddd vss phase_gen
 Xlatch hit clk_ff decision rst_n vddd vss sg13g2_dfrbpq_1
 
 .ends pixel_channel

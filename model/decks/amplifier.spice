@@ -39,11 +39,13 @@ Vaz2 az2_src 0 {az*vddd}
 Raz2 az2_src az2 1k
 Vaz2n az2n_src 0 {(1-az)*vddd}
 Raz2n az2n_src az2_n 1k
-Vstrobe strobe_src 0 {vddd}
-Rstrobe strobe_src strobe_n 1k
+Vstep step_src 0 {(1-az)*vddd}
+Rstep step_src step 1k
+Vstepn stepn_src 0 {az*vddd}
+Rstepn stepn_src step_n 1k
 Vvth vth_src 0 0.025
 Rvth vth_src vth 1k
-Xcomparator sf vth az1 az1_n az2 az2_n strobe_n vddd 0 decision vbp vbn vdda vddd 0 comparator
+Xcomparator sf vth az1 az1_n az2 az2_n step step_n decision vbp vbn vdda vddd 0 comparator
 
 * Hold the floating nodes at their zeros through 100 MOhm. The corner near
 * 35 kHz is far below the band, and larger holds let the compare-phase
@@ -91,14 +93,14 @@ let vnoise = noise2.onoise_total
 echo "result vnoise = $&vnoise"
 destroy all
 
-* take the noise at stage 1's output, the comparator's own and the follower's
-noise v(xcomparator.out1) Ihit dec 50 1meg 1g
+* take the noise at stage 2, the comparator's own and the follower's
+noise v(xcomparator.out2) Ihit dec 50 1meg 1g
 wrdata noise_comparator.txt noise1.onoise_spectrum noise1.inoise_spectrum
 destroy all
 
 * take the transfer from the follower output into the comparator
 ac dec 50 1meg 1g
-wrdata transfer.txt v(sf) v(xcomparator.a) v(xcomparator.b) v(xcomparator.out1)
+wrdata transfer.txt v(sf) v(xcomparator.a) v(xcomparator.b) v(xcomparator.out2)
 destroy all
 
 * measure each floating node's admittance with the hit source silent

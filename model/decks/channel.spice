@@ -40,8 +40,8 @@ repeat @STEPS@
   alterparam q = $&mid
   reset
   save hit
-  tran 20p 53n 0 50p
-  meas tran decided find v(hit) at=52.5n
+  tran 20p 52n 0 50p
+  meas tran decided find v(hit) at=51n
   if decided gt @HALF@
     let hi = mid
   else

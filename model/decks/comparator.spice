@@ -37,8 +37,8 @@ Rcsa csa_src out 1k
 
 * follower, comparator, phases and decision flip-flop
 Xfollower out sf vbn vdda 0 follower
-Xphase clk clk_ff az1 az1_n az2 az2_n strobe_n vddd 0 phase_gen
-Xcomparator sf vth az1 az1_n az2 az2_n strobe_n vddd 0 decision vbp vbn vdda vddd 0 comparator
+Xphase clk clk_ff az1 az1_n az2 az2_n step step_n vddd 0 phase_gen
+Xcomparator sf vth az1 az1_n az2 az2_n step step_n decision vbp vbn vdda vddd 0 comparator
 Xlatch hit clk_ff decision rst_n vddd 0 sg13g2_dfrbpq_1
 
 * wiring of the channel beyond the blocks' own
@@ -47,14 +47,14 @@ Xlatch hit clk_ff decision rst_n vddd 0 sg13g2_dfrbpq_1
 .control
 set num_threads=1
 
-* time the release of az1 and the latch's strobe in an empty crossing
+* time the release of az1 and the flip-flop edge in an empty crossing
 alterparam vth = @VTH_HI@
 reset
-save az1 strobe_n hit
-tran 20p 53n 0 50p
+save az1 clk_ff hit
+tran 20p 52n 0 50p
 meas tran t_release when v(az1)=@HALF@ fall=1 td=30n
-meas tran t_edge when v(strobe_n)=@HALF@ fall=1 td=40n
-meas tran empty find v(hit) at=52.5n
+meas tran t_edge when v(clk_ff)=@HALF@ rise=1 td=40n
+meas tran empty find v(hit) at=51n
 let dt_ns = (t_edge - t_release) * 1e9
 echo "result dt_ns = $&dt_ns"
 echo "result t_edge = $&t_edge"
@@ -70,8 +70,8 @@ repeat @STEPS@
   alterparam vth = $&mid
   reset
   save hit
-  tran 20p 53n 0 50p
-  meas tran decided find v(hit) at=52.5n
+  tran 20p 52n 0 50p
+  meas tran decided find v(hit) at=51n
   if decided gt @HALF@
     let lo = mid
   else
@@ -92,8 +92,8 @@ repeat @STEPS@
   alterparam astep = $&mid
   reset
   save hit
-  tran 20p 53n 0 50p
-  meas tran decided find v(hit) at=52.5n
+  tran 20p 52n 0 50p
+  meas tran decided find v(hit) at=51n
   if decided gt @HALF@
     let hi = mid
   else
@@ -113,8 +113,8 @@ repeat @STEPS@
   alterparam astep = $&mid
   reset
   save hit
-  tran 20p 53n 0 50p
-  meas tran decided find v(hit) at=52.5n
+  tran 20p 52n 0 50p
+  meas tran decided find v(hit) at=51n
   if decided gt @HALF@
     let hi = mid
   else
