@@ -63,6 +63,15 @@ def save(figure, name):
     print(f"plots: wrote {path}")
 
 
+def finish(figure, axes, xlabel, ylabel, title, name, **legend):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=10)
+    axes.grid(alpha=0.3)
+    axes.legend(**legend)
+    save(figure, name)
+
+
 def plot_scurves():
     figure, axes = plt.subplots(figsize=(6, 3.6))
     for corner in CORNERS:
@@ -73,12 +82,8 @@ def plot_scurves():
     tt = model_run("tt")
     axes.axvline(tt["switching_e"], color="black", linestyle=":",
                  label=f"transistor switching charge at tt, {tt['switching_e']:.0f} e")
-    axes.set_xlabel("injected charge (e)")
-    axes.set_ylabel("hit probability per crossing")
-    axes.set_title("S-curves at the 600 e setting (model, extracted blocks)", fontsize=10)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7, loc="lower right")
-    save(figure, "scurve.png")
+    finish(figure, axes, "injected charge (e)", "hit probability per crossing",
+           "S-curves at the 600 e setting (model, extracted blocks)", "scurve.png", fontsize=7, loc="lower right")
 
 
 def plot_enc(rows):
@@ -92,12 +97,8 @@ def plot_enc(rows):
         axes.plot(model["cd_ff"], model["enc_e"], "-", color=COLOURS[corner], linewidth=1,
                   label=f"{corner}, model fit")
     axes.axhline(120, color="black", linestyle="--", linewidth=1, label="limit at 50 fF")
-    axes.set_xlabel("detector capacitance Cd (fF)")
-    axes.set_ylabel("ENC (e rms)")
-    axes.set_title("ENC, 1 MHz to 1 GHz at the follower output", fontsize=10)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=6, ncol=2, loc="lower right")
-    save(figure, "enc_cd.png")
+    finish(figure, axes, "detector capacitance Cd (fF)", "ENC (e rms)", "ENC, 1 MHz to 1 GHz at the follower output",
+           "enc_cd.png", fontsize=6, ncol=2, loc="lower right")
 
 
 def plot_threshold(rows):
@@ -134,12 +135,9 @@ def plot_threshold_vth(rows):
         axes.plot([vth for vth, _ in points], [q for _, q in points], "o", color=COLOURS[corner],
                   markersize=4, label=label)
     axes.axhline(600, color="black", linestyle=":", linewidth=1, label="600 e")
-    axes.set_xlabel("vth (mV)")
-    axes.set_ylabel("switching charge (e)")
-    axes.set_title("Threshold against vth, Cd 50 fF (extracted channel, threshold bench)", fontsize=10)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7, loc="upper left")
-    save(figure, "threshold_vth.png")
+    finish(figure, axes, "vth (mV)", "switching charge (e)",
+           "Threshold against vth, Cd 50 fF (extracted channel, threshold bench)", "threshold_vth.png",
+           fontsize=7, loc="upper left")
 
 
 def plot_transient():

@@ -162,22 +162,22 @@ are silent in transient.
      - extracted
    * - Return ramp across one compare phase
      - 130 e
-     - 89.6 e
+     - 88.6 e
      - ff_hot
      - extracted
    * - Rise time, 10 to 90 %, 750 e, Cd 50 fF
      - 10 ns
-     - 8.83 ns
+     - 8.81 ns
      - ss_cold
      - extracted
    * - ENC at Cd 50 fF, 1 MHz to 1 GHz
      - 120 e rms
-     - 85.5 e rms
+     - 85.3 e rms
      - ff_hot
      - extracted
    * - Phase margin, amplifier loop, Cd 0 to 100 fF
      - 55 deg
-     - 63.2 deg
+     - 63.5 deg
      - ff_hot
      - extracted
    * - Phase margin, compensation loop, Cd 0 to 100 fF
@@ -187,22 +187,22 @@ are silent in transient.
      - extracted
    * - Threshold dispersion, 30 mismatch samples
      - 90 e rms
-     - 63.2 e rms
+     - 84.6 e rms
      - tt
      - extracted
    * - Threshold shift with 0.5 nA leakage at 60 C
      - 100 e
-     - 7.3 e
+     - 7.0 e
      - ss_cold
      - extracted
    * - Power at 40 MHz, 600 e threshold
      - 25 uW
-     - 24.51 uW
+     - 24.69 uW
      - tt
      - extracted
    * - Bias settled after the supply ramp
      - 2 us
-     - 1.71 us
+     - 0.84 us
      - ss_cold
      - extracted
    * - Model S-curve 50 % point against the transistor switching charge
@@ -212,7 +212,7 @@ are silent in transient.
      - model and extracted
    * - Noise occupancy per crossing at 600 e
      - 1e-6
-     - 3.0e-7
+     - 4.1e-7
      - ff_hot
      - model
    * - Masked pixel, 1 ke hits reported
@@ -264,35 +264,36 @@ and kT/C of both zeros.
      - Occupancy at 600 e
      - Limit
    * - tt
-     - 77.9 e
-     - 112.1 e
-     - 4.3e-8
+     - 78.1 e
+     - 112.4 e
+     - 4.6e-8
      - 1e-6
    * - ss_cold
-     - 68.6 e
+     - 68.8 e
      - 103.2 e
-     - 3.0e-9
+     - 3.1e-9
      - 1e-6
    * - ff_hot
-     - 85.4 e
-     - 120.2 e
-     - 3.0e-7
+     - 85.2 e
+     - 121.7 e
+     - 4.1e-7
      - 1e-6
 
 Every corner is under 1e-6. Source: model, parameters from the extracted
-blocks, ``make characterise`` (``model`` at each corner). At ff_hot, where
-the margin is smallest, the noise at the decision is made of 105.4 e of
-amplifier noise seen through the comparator, 26.6 e of the comparator's own
-and 51.2 e of kT/C from the two zeros.
+blocks, the ``model`` bench of one ``make check`` run at each corner. At
+ff_hot, where the margin is smallest, the noise at the decision is made of
+106.4 e of amplifier noise seen through the comparator, 27.5 e of the
+comparator's own and 52.4 e of kT/C from the two zeros.
 
 A matrix with one global ``vth`` and no trim spreads its thresholds by the
 pixels' dispersion, so its average occupancy is that of a pixel whose noise
 is the noise at the decision and the dispersion added in quadrature. The
-table gives the average at the 63.2 e rms dispersion of the sign-off run and
+table gives the average at a dispersion of 63.2 e rms and
 the largest dispersion that still holds the average at 1e-6. The project
 row ``matrix_occupancy`` asks for at least 70 e rms and is missed at tt and
-ff_hot. Source: model, parameters from the extracted blocks, one run of the
-``model`` bench at each corner on this revision.
+ff_hot. The measured dispersion is now 84.6 e rms, which only widens the
+gap. Source: model, parameters from the extracted blocks, the ``model``
+bench of one ``make check`` run at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -303,13 +304,13 @@ ff_hot. Source: model, parameters from the extracted blocks, one run of the
      - Dispersion allowed for 1e-6
    * - tt
      - 1.6e-6
-     - 58.1 e rms
+     - 57.5 e rms
    * - ss_cold
-     - 3.5e-7
+     - 3.6e-7
      - 72.7 e rms
    * - ff_hot
-     - 4.9e-6
-     - 38.7 e rms
+     - 6.1e-6
+     - 33.4 e rms
 
 Curves
 ------
@@ -500,7 +501,7 @@ routed block measures about 29 x 29 um with its own supply grid.
 Known limits
 ------------
 
-- The stretch dispersion row is missed (63.2 e rms against 50 e rms).
+- The stretch dispersion row is missed (84.6 e rms against 50 e rms).
 - The occupancy rests on the model's weighting at the decision. Weighting
   the follower's spectrum by the two-sample difference alone, with no
   response of the comparator, gives 152 to 165 e over the corners and an

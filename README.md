@@ -24,56 +24,57 @@ The worst figures over the three corners (tt 1.2 V 27 C, ss_cold 1.08 V -30 C, f
 |---|---|---|---|---|
 | 1 ke hits in adjacent crossings, empty crossings silent, 600 e threshold | 0 errors | 0 errors | every corner | extracted |
 | 1 ke hit in the crossing after a 20 ke hit | 0 errors | 0 errors | tt | extracted |
-| Krummenacher return ramp, steepest compare phase | 130 e | 89.6 e | ff_hot | extracted |
-| Rise time, 10 to 90 %, 750 e, Cd 50 fF | 10 ns | 8.83 ns | ss_cold | extracted |
-| ENC, 1 MHz to 1 GHz at the follower output, Cd 50 fF | 120 e rms (stretch 90) | 85.5 e rms | ff_hot | extracted |
-| Phase margin of the amplifier loop, Cd 0 to 100 fF | 55 deg | 63.2 deg | ff_hot, Cd 0 | extracted |
+| Krummenacher return ramp, steepest compare phase | 130 e | 88.6 e | ff_hot | extracted |
+| Rise time, 10 to 90 %, 750 e, Cd 50 fF | 10 ns | 8.81 ns | ss_cold | extracted |
+| ENC, 1 MHz to 1 GHz at the follower output, Cd 50 fF | 120 e rms (stretch 90) | 85.3 e rms | ff_hot | extracted |
+| Phase margin of the amplifier loop, Cd 0 to 100 fF | 55 deg | 63.5 deg | ff_hot, Cd 0 | extracted |
 | Phase margin of the compensation loop, Cd 0 to 100 fF | 55 deg | 164.2 deg | ss_cold, Cd 100 fF | extracted |
-| Threshold dispersion, 30 mismatch samples | 90 e rms (stretch 50) | 63.2 e rms | tt | extracted |
-| Threshold shift with 0.5 nA leakage at 60 C | 100 e | 7.3 e | ss_cold process and supply at 60 C | extracted |
-| Power at 40 MHz, 600 e threshold | 25 uW | 24.51 uW | tt | extracted |
-| Bias settled after the end of a 1 us supply ramp | 2 us | 0.82 us | ss_cold | extracted |
+| Threshold dispersion, 30 mismatch samples | 90 e rms (stretch 50) | 84.6 e rms | tt | extracted |
+| Threshold shift with 0.5 nA leakage at 60 C | 100 e | 7.0 e | ss_cold process and supply at 60 C | extracted |
+| Power at 40 MHz, 600 e threshold | 25 uW | 24.69 uW | tt | extracted |
+| Bias settled after the end of a 1 us supply ramp | 2 us | 0.84 us | ss_cold | extracted |
 | Model S-curve 50 % point against the noiseless switching charge | 40 e | 6.7 e | tt | model and extracted |
 | Logic testbench failures and unknown outputs after reset | 0 | 0 | RTL in Icarus | logic |
 | Setup slack of the routed logic, slow and fast, 5 % derate | 0 ns | 3.90 ns | slow | routed |
 | Hold slack of the routed logic, slow and fast, 5 % derate | 0 ns | 0.137 ns | fast | routed |
 | Routing and antenna violations of the routed logic | 0 | 0 | | routed |
 
-The stretch ENC row is met at every corner, and the stretch dispersion row is missed (63.2 e rms against 50 e). The start-up figures come from `signoff sim signoff/pixel.toml startup` runs at each corner after the start-up circuit was changed, not from that `make check` run (see `doc/design_notes.rst`, Start-up after a fast supply ramp).
+The stretch ENC row is met at every corner, and the stretch dispersion row is missed (84.6 e rms against 50 e). The dispersion was 63.2 e rms in the sign-off run before the start-up circuit changed. A schematic comparison of the threshold over 30 mismatch samples with the earlier and the present bias netlist is recorded in `doc/design_notes.rst` (Threshold dispersion after the start-up change).
 
 The project adds rows of its own.
 
 | Row | Limit | Worst figure | Source |
 |---|---|---|---|
-| Return ramp of the amplifier alone, 20 mismatch samples at ff_hot | 130 e | 119.7 e | extracted |
-| CSA baseline shift with 0.5 nA at 60 C, 20 samples at ss | 50 mV | 29.2 mV | extracted |
+| Return ramp of the amplifier alone, 20 mismatch samples at ff_hot | 130 e | 129.4 e | extracted |
+| CSA baseline shift with 0.5 nA at 60 C, 20 samples at ss | 50 mV | 27.2 mV | extracted |
 | Bias core current at the end of the start-up run | 0.1 uA or more | met | extracted |
-| Bias settled after the end of a 10 ns supply ramp, every corner | 2 us | 1.18 us (ss_cold) | extracted |
-| Noise occupancy per crossing at 600 e, every corner | 1e-6 | 3.0e-7 | model |
+| Bias settled after the end of a 10 ns supply ramp, every corner | 2 us | 1.19 us (ss_cold) | extracted |
+| Noise occupancy per crossing at 600 e, every corner | 1e-6 | 4.1e-7 | model |
+| Largest threshold dispersion for a matrix-average occupancy of 1e-6 at 600 e, every corner | 70 e rms or more | 33.4 e rms, missed (pending) | model |
 | Masked pixel reports none of its 1 ke hits, every corner | 0 errors | 0 errors | extracted |
 | Enabled pixel reports a 1 ke step on `cal`, disabled one nothing, every corner | 0 errors | 0 errors | extracted |
 | Synthesised logic on the kit's transistor cells, every corner | 0 errors | 0 errors | kit layouts |
 
-At tt the pixel draws 12.66 uW from `vdda` and 11.86 uW from `vddd`. Of the logic supply, the phase generator takes 5.50 uW and the comparator's `and2` 3.82 uW, and the flip-flop, the pixel's logic and the top-level phase wiring take the other 2.54 uW (`power`). The `hits` bench sets the 600 e switching point at a `vth` of 21.3 mV at tt, 12.7 mV at ss_cold and 27.5 mV at ff_hot.
+At tt the pixel draws 12.81 uW from `vdda` and 11.89 uW from `vddd` (`power`). The earlier split of the logic supply, with the phase generator at 5.50 uW and the comparator's `and2` at 3.82 uW, came from copies of those blocks on supplies of their own, and the bench no longer runs them, because a copy draws its own mismatch sample. The `hits` bench sets the 600 e switching point at a `vth` of 21.3 mV at tt, 12.7 mV at ss_cold and 27.5 mV at ff_hot.
 
-The model (`model/`) takes its parameters from its own runs of the extracted blocks at each corner and gives these figures (`make characterise`, which runs the `model` bench at each corner).
+The model (`model/`) takes its parameters from its own runs of the extracted blocks at each corner and gives these figures, from the `model` bench of that `make check` run.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ENC at Cd 50 fF, model fit (direct `.noise` integral) | 77.9 e (77.7) | 68.6 e (68.5) | 85.4 e (85.1) |
-| ENC terms: white series, 1/f series, parallel | 67.6, 23.4, 31.0 e | 59.9, 20.4, 26.5 e | 71.8, 26.3, 38.0 e |
-| amplifier input capacitance from the fit | 83.2 fF | 79.8 fF | 88.0 fF |
-| charge gain at the follower output, rise time | 12.83 uV/e, 7.26 ns | 12.07 uV/e, 8.69 ns | 13.93 uV/e, 6.29 ns |
-| share of the follower's peak seen at the decision | 0.64 | 0.54 | 0.72 |
-| threshold offset of the comparator | 59 e | 86 e | 145 e |
-| `vth` for a 600 e threshold | 20.9 mV | 12.4 mV | 27.0 mV |
-| noise at the decision (amplifier through the comparator, comparator, kT/C) | 112.1 e (93.9, 25.5, 55.6) | 103.2 e (81.3, 21.3, 59.9) | 120.2 e (105.4, 26.6, 51.2) |
-| noise occupancy per crossing at 600 e, against 1e-6 | 4.3e-8 | 3.0e-9 | 3.0e-7 |
-| largest threshold dispersion for a matrix-average occupancy of 1e-6 at 600 e, against 70 e rms | 58.1 e | 72.7 e | 38.7 e |
-| matrix-average occupancy at 600 e with the 63.2 e rms dispersion of the sign-off run | 1.6e-6 | 3.5e-7 | 4.9e-6 |
+| ENC at Cd 50 fF, model fit (direct `.noise` integral) | 78.1 e (77.9) | 68.8 e (68.7) | 85.2 e (84.8) |
+| ENC terms: white series, 1/f series, parallel | 67.7, 23.7, 30.9 e | 60.0, 20.7, 26.5 e | 71.7, 26.4, 37.5 e |
+| amplifier input capacitance from the fit | 83.5 fF | 80.2 fF | 87.7 fF |
+| charge gain at the follower output, rise time | 12.82 uV/e, 7.27 ns | 12.06 uV/e, 8.67 ns | 13.93 uV/e, 6.49 ns |
+| share of the follower's peak seen at the decision | 0.64 | 0.54 | 0.71 |
+| threshold offset of the comparator | 60 e | 86 e | 154 e |
+| `vth` for a 600 e threshold | 20.9 mV | 12.4 mV | 25.5 mV |
+| noise at the decision (amplifier through the comparator, comparator, kT/C) | 112.4 e (94.1, 25.7, 55.7) | 103.2 e (81.3, 21.3, 59.9) | 121.7 e (106.4, 27.5, 52.4) |
+| noise occupancy per crossing at 600 e, against 1e-6 | 4.6e-8 | 3.1e-9 | 4.1e-7 |
+| largest threshold dispersion for a matrix-average occupancy of 1e-6 at 600 e, against 70 e rms | 57.5 e | 72.7 e | 33.4 e |
+| matrix-average occupancy at 600 e with a 63.2 e rms dispersion | 1.6e-6 | 3.6e-7 | 6.1e-6 |
 | transistor switching charge at the model's `vth`, agreement | 593.3 e, 6.7 e | not run (tt only) | not run (tt only) |
 
-The two matrix figures come from runs of `signoff sim signoff/pixel.toml model` at each corner on this revision, not yet from `make check`. A matrix with one global threshold averages its noise occupancy over the pixels' threshold dispersion, so the model adds the two in quadrature. The project row `matrix_occupancy` asks for at least 70 e rms of allowed dispersion at every corner and is missed at tt and ff_hot, so it stands in `signoff/pending` until the comparator's noise at the decision comes down. The dispersion that the model takes for the second figure is `MEASURED_DISPERSION_E` in `model/threshold.py`, which holds the `dispersion` row of the last sign-off run.
+A matrix with one global threshold averages its noise occupancy over the pixels' threshold dispersion, so the model adds the two in quadrature. The project row `matrix_occupancy` asks for at least 70 e rms of allowed dispersion at every corner and is missed at tt and ff_hot, so it stands in `signoff/pending` until the comparator's noise at the decision comes down. The dispersion that the model takes for the second figure is `MEASURED_DISPERSION_E` in `model/threshold.py`, which held the `dispersion` row of the sign-off run before the start-up change (63.2 e rms) when that run was made. It now holds 84.6 e rms, so the next run prints a larger matrix average.
 
 The block benches give these figures at tt, each from one run of `signoff sim signoff/pixel.toml BENCH --corner tt` on the extracted blocks.
 
@@ -167,7 +168,7 @@ Run the tests and the whole sign-off over every corner and mismatch sample, as C
 make check
 ```
 
-`make check` runs the pytest cases, builds the layout and the flow, prints `signoff/pending`, runs `signoff run` on every configuration in `signoff/`, and fails unless the last line of each is `SIGNOFF PASS` or `SIGNOFF OPEN`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list. `signoff/pixel.toml` holds the rows of the specification on the extracted channel with the model, the logic and the flow, `signoff/pixel_channel.toml` checks the whole drawing in DRC and LVS, and each drawn block has a configuration of its own (`signoff/csa.toml` and so on) with DRC, LVS and rows on that block. The run took 13.2 min on 8 cores in a fresh clone, and every configuration ended in `SIGNOFF PASS`.
+`make check` runs the pytest cases, builds the layout and the flow, prints `signoff/pending`, runs `signoff run` on every configuration in `signoff/`, and fails unless the last line of each is `SIGNOFF PASS` or `SIGNOFF OPEN`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list. `signoff/pixel.toml` holds the rows of the specification on the extracted channel with the model, the logic and the flow, `signoff/pixel_channel.toml` checks the whole drawing in DRC and LVS, and each drawn block has a configuration of its own (`signoff/csa.toml` and so on) with DRC, LVS and rows on that block. The run took 15.7 min on 8 cores in a fresh clone. `signoff/pixel.toml` ended in `SIGNOFF OPEN`, with the `matrix_occupancy` row on the pending list, and every other configuration in `SIGNOFF PASS`.
 
 Run the characterisation sweeps for the datasheet (ENC over Cd 0 to 100 fF, the threshold over Cd, temperature and supply, the threshold at three `vth` values with its slope and offset at every corner, the `hits` pattern at one fixed `vth` from 1.08 to 1.32 V, the model at each corner and a hit's waveform), which record every point in `doc/characterisation.csv`, failures too, and then draw the curves:
 
