@@ -50,15 +50,15 @@ if vth_edge gt 0
 end
 
 * Take the largest fall of the CSA output across one compare phase, from
-* 1 ns after clk falls to the next rising clk, over the whole return of the
-* 20 ke pile-up; the return current grows as Ck droops, so the first phases
-* after the hit are not the worst.
+* the falling clk to the next rising clk, over the whole return of the 20 ke
+* pile-up; the return current grows as Ck droops, so the first phases after
+* the hit are not the worst.
 let gain_v_per_e = $gain_lone
 let worst_fall = 0
 let worst_phase = 0
 let phase = 4
 repeat 235
-  let t_start = 25n * phase + 12.45n + 1n
+  let t_start = 25n * phase + 12.5n
   let t_end = 25n * (phase + 1)
   set t_start = "$&t_start"
   set t_end = "$&t_end"
@@ -71,7 +71,7 @@ repeat 235
   end
   let phase = phase + 1
 end
-let ramp_e = abs(worst_fall) * (12.5 / 11.55) / gain_v_per_e
+let ramp_e = abs(worst_fall) / gain_v_per_e
 if worst_phase gt 237
   echo "note: the return was still steepening at the end of the run, so its worst phase is not known"
   let ramp_e = 1000

@@ -43,15 +43,9 @@ Results
 The figures below come from the extracted layout: the crossing configuration
 adds its corners to ``signoff/pixel.toml``, so it simulates the same
 extracted netlists as the sign-off. They were made by runs of ``make crossings`` on this
-revision. The ``startup`` and ``bias`` rows, and the ``follower`` row at the two hot
-crossings, come from runs after the start-up circuit of the bias was
-changed, and the ``startup`` bench
-is run after supply ramps of 1 us, 10 ns (``startup@ramp=10n``) and 100 us
-(``startup@ramp=100u``). The ``injection``, ``config``, ``hits``, ``recovery`` and
-``comparator`` rows come from runs of those benches after the pixel's top
-was added, with the kit flip-flop of the ``comparator`` bench now simulated
-from its extracted layout. The other rows come from an earlier run, whose
-netlists those changes did not touch. Each is the worst over the bench's own sweep where it has one (the
+revision, after the follower was resized and the Krummenacher tail lowered,
+and the ``startup`` bench is run after supply ramps of 1 us, 10 ns
+(``startup@ramp=10n``) and 100 us (``startup@ramp=100u``). Each is the worst over the bench's own sweep where it has one (the
 loop bench's Cd of 0, 50 and 100 fF).
 
 .. list-table::
@@ -63,75 +57,75 @@ loop bench's Cd of 0, 50 and 100 fF).
      - ss_cold_passive_fast
      - ff_hot_passive_slow
    * - ``hits`` errors (``vth`` found, mV)
-     - 0 (12.7)
-     - 0 (16.6)
-     - 0 (21.7)
-     - 0 (16.2)
+     - 0 (14.6)
+     - 0 (20.1)
+     - 0 (25.2)
+     - 0 (17.4)
    * - ``recovery`` errors
      - 0
      - 0
      - 0
      - 0
    * - ``recovery`` return ramp, e (steepest phase)
-     - 81.0 (206)
-     - 86.6 (137)
-     - 88.2 (169)
-     - 79.3 (156)
+     - 61.2 (224)
+     - 90.5 (147)
+     - 78.7 (181)
+     - 76.4 (173)
    * - ``rise`` rise time, ns
-     - 8.83
-     - 6.78
-     - 8.18
-     - 6.62
+     - 9.25
+     - 6.99
+     - 8.61
+     - 7.02
    * - ``loop`` amplifier margin, deg
-     - 66.3
-     - 64.2
-     - 65.4
-     - 63.5
+     - 67.6
+     - 66.0
+     - 67.0
+     - 65.3
    * - ``loop`` compensation margin, deg
+     - 163.8
+     - 180
      - 164.2
      - 180
-     - 164.5
-     - 180
    * - ``startup`` settling after a 1 us ramp, us
-     - 0.82
-     - 0.96
-     - 0.56
-     - 0.91
-   * - ``startup`` settling after a 10 ns ramp, us
-     - 1.18
+     - 0.84
      - 1.01
+     - 0.56
+     - 0.96
+   * - ``startup`` settling after a 10 ns ramp, us
+     - 1.20
+     - 1.07
      - 0.97
-     - 0.87
+     - 0.88
    * - ``startup`` settling after a 100 us ramp, us
      - 0
      - 0
      - 0
      - 0
    * - ``bias`` Krummenacher tail, nA
-     - 1.43
-     - 2.36
-     - 1.67
-     - 2.15
+     - 1.34
+     - 2.23
+     - 1.56
+     - 2.02
    * - ``bias`` CSA baseline ``vbl``, V
      - 0.551
      - 0.425
      - 0.500
      - 0.516
    * - ``follower`` output level, V (gain)
-     - 0.201 (0.856)
-     - 0.194 (0.846)
-     - 0.149 (0.854)
-     - 0.284 (0.855)
+     - 0.222 (0.865)
+     - 0.242 (0.856)
+     - 0.172 (0.863)
+     - 0.331 (0.865)
    * - ``comparator`` offset, mV
      - 1.32
-     - 3.13
-     - 0.79
-     - 2.61
+     - 3.19
+     - 0.73
+     - 2.72
    * - ``comparator`` decision time, ns (setup margin)
      - 7.64 (3.48)
-     - 7.04 (4.05)
+     - 7.05 (4.04)
      - 7.53 (3.59)
-     - 6.90 (4.16)
+     - 6.94 (4.12)
    * - ``comparator`` sampling window, ns
      - 0.89
      - 0.53
@@ -141,7 +135,7 @@ loop bench's Cd of 0, 50 and 100 fF).
      - 197 (0.070)
      - 12.7 (0.012)
      - 197 (0.127)
-     - 6.7 (0.017)
+     - 6.7 (0.019)
    * - ``injection`` charge ratio, worst of 1000 e and 0.2 V
      - 1.0002
      - 1.0001
@@ -165,12 +159,8 @@ loop bench's Cd of 0, 50 and 100 fF).
 
 Every block works at every crossing, and no row of the specification is
 missed there. After a 100 us ramp every bias output is already inside its
-band when the ramp ends, so the bench prints 0. The start-up change lowered
-``vbl`` at the hot crossings by 5 and 21 mV, because the old kick device
-leaked into ``vbp`` there, and the follower output moved with it. Two figures sit at the edge of a budget of the plan rather
-than of a row. With slow devices and fast passives the follower output rests
-at 0.149 V, just under the plan's 0.15 V for its source, while its sink
-keeps 0.149 V across it against the 0.1 V that it needs. The ``az2`` switch
+band when the ramp ends, so the bench prints 0. One figure sits at the edge
+of a budget of the plan rather than of a row. The ``az2`` switch
 measures 197 kOhm at both slow crossings against the plan's 50 kOhm, and the
 stored zero still moves by 0.13 mV at most after a 1 ke crossing, about 1 e
 at the comparator input, so the budget figure is closed by this run. The

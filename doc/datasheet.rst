@@ -6,7 +6,7 @@ clock with no dead time. It is built in IHP SG13G2 on 1.2 V sg13_lv devices.
 A charge-sensitive amplifier (CSA) with a regulated cascode integrates the
 electrons of a hit on a 10 fF feedback capacitor, and a Krummenacher network
 returns its output to the baseline at a constant current and absorbs the
-sensor's leakage. A long-channel source follower drives an AC-coupled
+sensor's leakage. A source follower in weak inversion drives an AC-coupled
 two-stage comparator. The comparator stores a new zero while ``clk`` is high
 (the 12.5 ns reset phase), and when ``clk`` falls a capacitive threshold step
 of one tenth of ``vth`` pushes its input down, so that only a hit above the
@@ -123,7 +123,7 @@ Operating conditions
    * - Detector leakage
      - up to 0.5 nA
    * - ``vth`` for a 600 e threshold
-     - 12 to 28 mV over the corners
+     - 15 to 31 mV over the corners
    * - Calibration step on ``cal``
      - 0 to 0.2 V, 14.6 mV for 1000 e
 
@@ -162,42 +162,42 @@ are silent in transient.
      - extracted
    * - Return ramp across one compare phase
      - 130 e
-     - 88.6 e
+     - 99.6 e
      - ff_hot
      - extracted
    * - Rise time, 10 to 90 %, 750 e, Cd 50 fF
      - 10 ns
-     - 8.81 ns
+     - 9.25 ns
      - ss_cold
      - extracted
    * - ENC at Cd 50 fF, 1 MHz to 1 GHz
      - 120 e rms
-     - 85.3 e rms
+     - 87.9 e rms
      - ff_hot
      - extracted
    * - Phase margin, amplifier loop, Cd 0 to 100 fF
      - 55 deg
-     - 63.5 deg
+     - 65.1 deg
      - ff_hot
      - extracted
    * - Phase margin, compensation loop, Cd 0 to 100 fF
      - 55 deg
-     - 164.2 deg
+     - 163.8 deg
      - ss_cold
      - extracted
    * - Threshold dispersion, 30 mismatch samples
      - 90 e rms
-     - 84.6 e rms
+     - 76.7 e rms
      - tt
      - extracted
    * - Threshold shift with 0.5 nA leakage at 60 C
      - 100 e
-     - 7.0 e
+     - 6.7 e
      - ss_cold
      - extracted
    * - Power at 40 MHz, 600 e threshold
      - 25 uW
-     - 24.69 uW
+     - 24.38 uW
      - tt
      - extracted
    * - Bias settled after the supply ramp
@@ -207,14 +207,24 @@ are silent in transient.
      - extracted
    * - Model S-curve 50 % point against the transistor switching charge
      - 40 e
-     - 6.7 e
+     - 6.2 e
      - tt
      - model and extracted
    * - Noise occupancy per crossing at 600 e
      - 1e-6
-     - 4.1e-7
+     - 7.7e-7
      - ff_hot
      - model
+   * - Crossings after a 20 ke hit silent, Cd 0 and 50 fF
+     - 0 errors
+     - 0 errors
+     - every
+     - extracted
+   * - Crossings after a 20 ke hit silent, Cd 100 fF
+     - 0 errors
+     - 1 error, missed
+     - every
+     - extracted
    * - Masked pixel, 1 ke hits reported
      - 0 errors
      - 0 errors
@@ -264,35 +274,35 @@ and kT/C of both zeros.
      - Occupancy at 600 e
      - Limit
    * - tt
-     - 78.1 e
-     - 112.4 e
-     - 4.6e-8
+     - 80.1 e
+     - 114.7 e
+     - 8.3e-8
      - 1e-6
    * - ss_cold
-     - 68.8 e
-     - 103.2 e
-     - 3.1e-9
+     - 70.0 e
+     - 104.3 e
+     - 4.5e-9
      - 1e-6
    * - ff_hot
-     - 85.2 e
-     - 121.7 e
-     - 4.1e-7
+     - 87.7 e
+     - 124.9 e
+     - 7.7e-7
      - 1e-6
 
 Every corner is under 1e-6. Source: model, parameters from the extracted
 blocks, the ``model`` bench of one ``make check`` run at each corner. At
 ff_hot, where the margin is smallest, the noise at the decision is made of
-106.4 e of amplifier noise seen through the comparator, 27.5 e of the
-comparator's own and 52.4 e of kT/C from the two zeros.
+111.3 e of amplifier noise seen through the comparator, 26.5 e of the
+comparator's own and 50.0 e of kT/C from the two zeros.
 
 A matrix with one global ``vth`` and no trim spreads its thresholds by the
 pixels' dispersion, so its average occupancy is that of a pixel whose noise
 is the noise at the decision and the dispersion added in quadrature. The
-table gives the average at a dispersion of 63.2 e rms and
+table gives the average at a dispersion of 84.6 e rms and
 the largest dispersion that still holds the average at 1e-6. The project
 row ``matrix_occupancy`` asks for at least 70 e rms and is missed at tt and
-ff_hot. The measured dispersion is now 84.6 e rms, which only widens the
-gap. Source: model, parameters from the extracted blocks, the ``model``
+ff_hot. The measured dispersion is now 76.7 e rms, still above what either
+corner allows. Source: model, parameters from the extracted blocks, the ``model``
 bench of one ``make check`` run at each corner.
 
 .. list-table::
@@ -300,17 +310,17 @@ bench of one ``make check`` run at each corner.
    :widths: 16 30 30
 
    * - Corner
-     - Matrix average at 63.2 e rms
+     - Matrix average at 84.6 e rms
      - Dispersion allowed for 1e-6
    * - tt
-     - 1.6e-6
-     - 57.5 e rms
+     - 1.3e-5
+     - 52.8 e rms
    * - ss_cold
-     - 3.6e-7
-     - 72.7 e rms
+     - 4.0e-6
+     - 71.0 e rms
    * - ff_hot
-     - 6.1e-6
-     - 33.4 e rms
+     - 3.5e-5
+     - 18.6 e rms
 
 Curves
 ------
@@ -392,12 +402,12 @@ Bias currents
      - keeps the cascode node near 0.3 V at every corner
    * - Follower sink
      - 0.75 uA
-     - follower output near 0.2 V, time constant about 3 ns into its loads
+     - follower output near 0.25 V, time constant about 2.3 ns into its loads
    * - Comparator stage 1
      - 2 uA
      - gain near 10 and a time constant near 1 ns
    * - Krummenacher tail
-     - 1.9 nA (1.4 to 2.6 nA)
+     - 1.8 nA (1.3 to 2.4 nA)
      - ramp under 130 e at ff_hot, 0.5 nA leakage absorbed at ss_cold
    * - Bias core
      - 0.25 uA
@@ -428,8 +438,8 @@ Every capacitor is a ``cap_cmim`` (about 1.5 fF/um2, 10 % corner spread).
      - 96 fF
      - keeps a large output step from lifting the Krummenacher tail node
    * - follower filter
-     - 30 fF
-     - band-limits the follower output, pole near 1.5 ns
+     - 34 fF
+     - band-limits the follower output, and no larger, so that the output settles before the next zero after a large hit
    * - ``Cc``
      - 40 fF
      - ten units of ``Cth``'s size, so the threshold step ratio tracks
@@ -467,13 +477,13 @@ Device sizes
      - small gates, so a large step couples little charge into the tail
    * - Krummenacher tail
      - ten 1 / 1 in series
-     - nanoampere tail from the ``vkt`` diode, 1.3 units wide
+     - nanoampere tail from the ``vkt`` diode, 1.4 units wide
    * - slow mirror
      - 0.3 / 20 each
      - VGS near 0.1 V, so the diode saturates at nanoamperes
    * - follower
-     - 2 / 2
-     - long channel, Vt near 0.2 V keeps its source up at ss_cold
+     - 4 / 1, two fingers
+     - W/L of 4 keeps it in weak inversion, so it settles fast at 0.75 uA
    * - comparator stage 1
      - 2 / 0.3 with a 0.15 / 1 diode
      - gain near 10, the diode clamps the wrong side of the step
@@ -501,7 +511,12 @@ routed block measures about 29 x 29 um with its own supply grid.
 Known limits
 ------------
 
-- The stretch dispersion row is missed (84.6 e rms against 50 e rms).
+- The stretch dispersion row is missed (76.7 e rms against 50 e rms).
+- After a 20 ke hit at Cd 100 fF the next, empty crossing reports a hit at
+  every corner (``echo`` bench). At Cd 0 and 50 fF it stays silent.
+- The characterisation points and the curves above were recorded before the
+  follower was resized and the Krummenacher tail lowered, and have not been
+  run again since.
 - The occupancy rests on the model's weighting at the decision. Weighting
   the follower's spectrum by the two-sample difference alone, with no
   response of the comparator, gives 152 to 165 e over the corners and an

@@ -207,6 +207,61 @@ Threshold step kick
    0.87, 0.61, 0.37 and 0.10 mV for 1.2, 1.35, 1.58, 1.8 and 2.1 um squares,
    and 2.1 um was drawn. On the extraction the same capacitor left 1.16 mV.
 
+Echo of a large hit
+   A 20 ke hit was reported again in the next, empty crossing at tt and
+   ss_cold at Cd 0, 50 and 100 fF, and at ff_hot at Cd 100 fF (``echo``,
+   extracted). In the hit's compare phase ``a``
+   floats about 150 mV above its zero. When ``az1`` closes, stage 1 pulls
+   ``a`` back and about 6 fC goes through ``Cc`` into the follower output,
+   which dropped by 57 mV at tt. The follower, at 0.75 uA in moderate
+   inversion with its 30 fF filter and ``Cc`` as load, had not settled
+   when ``az1`` opened, and its output still rose by about 3 mV through the
+   next compare phase, more than the threshold step at ``a``.
+
+   The follower is now w=4u l=1u in two fingers, the same gate area at a
+   W/L of 4, which puts it in weak inversion and raises its gm at the same
+   current. Its compare-phase time constant fell from 3.25 to 2.33 ns
+   (``follower``, tt). The filter grew from 30 to 34 fF to hold the ENC at
+   ff_hot under 90 e. Every crossing after the hit is silent at Cd 0 and
+   50 fF at every corner. The faster follower raised the share of the
+   peak seen at the decision, so ``vth`` for 600 e rose, the comparator's
+   ``and2`` draws less, and the power at tt fell from 24.69 to 24.38 uW.
+   It also made the CSA output's slow rise after a 1 ke hit, not its first
+   peak, the maximum that ``ramp`` takes as the charge gain, which read
+   0.9 % lower and put sample 9 of ``return_ramp_mismatch`` at 130.6 e
+   against 130 e. The Krummenacher tail reference diode is therefore 1.4
+   tail units wide instead of 1.3, which sets the tail to 1.79 nA at tt
+   and that sample to 122.7 e.
+
+   Cd 100 fF still echoes at every corner. There the CSA's response to a
+   20 ke hit rises for about 25 ns and still creeps by 2 to 3 mV through
+   the next compare phase, and the kick at ``az1`` reaches the CSA output
+   through the follower's gate capacitance (9 to 14 mV at tt), from which
+   the CSA recovers at its own slow closed-loop rate. Three attempts were
+   measured on the extracted channel with the follower devices resized in
+   the extracted netlist, each reading the lowest ``vth`` that keeps the
+   crossing after the hit silent, against ``vth`` for 600 e (margins in mV
+   of ``vth`` at tt, ss_cold and ff_hot, Cd 100 fF):
+
+   * the present follower and filter: -30.7, -35.4 and -8.8 mV;
+   * with the 30 fF filter and an NMOS clamp (w=2u l=0.3u) from ``a`` to
+     stage 1's output, which halves the kick: -19.3, -22.5 and -2.5 mV, and its Miller
+     capacitance at ``a`` cost 4 to 5 mV of ``vth`` for 600 e;
+   * with the sink at 1.5 uA and a 54 fF filter: -12.3 mV at ss_cold and
+     +6.8 mV at ff_hot, for 0.9 uW and an ENC of 92.7 e at ff_hot; with a
+     3 uA sink and the 30 fF filter, -1.8 mV at ss_cold for 2.7 uW.
+
+   None was kept, and the row ``empty_after_large_hit_100f`` stays on the
+   pending list with one error at each corner.
+
+Return ramp window
+   ``recovery`` took the fall of the CSA output from 1 ns after ``clk``
+   falls, where the kick of the clock edge on the CSA output is deepest
+   (about 0.2 mV at ff_hot). In an empty crossing that window read a rise
+   of about 12 e, so the steepest compare phase read about 15 e low
+   (88.6 e printed at ff_hot). The window now runs from the falling to the
+   next rising ``clk``.
+
 Krummenacher feedback
 ---------------------
 

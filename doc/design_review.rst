@@ -431,3 +431,25 @@ ff_hot, where the amplifier's part is already 105 e. The later strobe, which
 raises the share of the follower's peak at the decision, is the larger
 lever. Three comparators double the devices of every channel bench, so CI is
 budgeted at 25 min.
+
+Review after a large hit
+------------------------
+
+The drawn channel was run with an empty crossing after a 20 ke hit at every
+corner and at Cd 0, 50 and 100 fF. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - A 20 ke hit is reported again in the next crossing, since the
+       follower has not settled from the kick of ``az1`` at the next zero.
+     - high
+     - Follower at a W/L of 4 in weak inversion, 34 fF filter.
+     - ``empty_after_large_hit`` rows (Cd 100 fF pending)

@@ -163,9 +163,9 @@ def draw(drawing):
     diode = drawing.pcell("pmos", w="1u", l="2u", ng=1)
     p1 = place(cell, diode, 26.4, PMOS_Y)
     p2 = place(cell, diode, 29.8, PMOS_Y)
-    kt = place(cell, drawing.pcell("pmos", w="1.3u", l="1u", ng=1), 32.95, PMOS_Y)
-    rect(drawing, cell, "NWell", -0.8, PMOS_Y - 0.35, 36.8, PMOS_Y + 1.7)
-    rect(drawing, cell, "pSD", 22.82, PMOS_Y - 0.3, 34.81, PMOS_Y + 1.6)
+    kt = place(cell, drawing.pcell("pmos", w="1.4u", l="1u", ng=1), 32.95, PMOS_Y)
+    rect(drawing, cell, "NWell", -0.8, PMOS_Y - 0.35, 36.8, PMOS_Y + 1.8)
+    rect(drawing, cell, "pSD", 22.82, PMOS_Y - 0.3, 34.81, PMOS_Y + 1.7)
     ntap = drawing.pcell("ntap1", w="1u", l="1u")
     for x in (-0.5, 35.4):
         place(cell, ntap, x, PMOS_Y)

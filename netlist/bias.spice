@@ -15,11 +15,11 @@ XCbp vbp vdda cap_cmim w=12u l=12u ; 215 fF to vdda, beside the load gates
 XCbn vbn vss cap_cmim w=6u l=6u ; 55 fF
 
 * Krummenacher tail reference
-* The diode is a tail unit 1.3 times as wide, at 13 times the tail current,
-* which keeps the gate node fast at nanoamperes. The tail is 1.9 nA at tt so
+* The diode is a tail unit 1.4 times as wide, at 14 times the tail current,
+* which keeps the gate node fast at nanoamperes. The tail is 1.8 nA at tt so
 * that the return ramp holds at ff_hot over mismatch samples.
 XMkn vkt vbn vss vss sg13_lv_nmos w=0.3u l=19u ; W/L of XMn1 over 32, about 23 nA
-XMkt vkt vkt vdda vdda sg13_lv_pmos w=1.3u l=1u ; 1.3 tail units wide, so I_K is 1/13 of this
+XMkt vkt vkt vdda vdda sg13_lv_pmos w=1.4u l=1u ; 1.4 tail units wide, so I_K is 1/14 of this
 
 * CSA baseline, one follower VGS above a PTAT drop
 * The core current is n*UT*ln(8)/R, so its drop on a second resistor rises

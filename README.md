@@ -24,57 +24,59 @@ The worst figures over the three corners (tt 1.2 V 27 C, ss_cold 1.08 V -30 C, f
 |---|---|---|---|---|
 | 1 ke hits in adjacent crossings, empty crossings silent, 600 e threshold | 0 errors | 0 errors | every corner | extracted |
 | 1 ke hit in the crossing after a 20 ke hit | 0 errors | 0 errors | tt | extracted |
-| Krummenacher return ramp, steepest compare phase | 130 e | 88.6 e | ff_hot | extracted |
-| Rise time, 10 to 90 %, 750 e, Cd 50 fF | 10 ns | 8.81 ns | ss_cold | extracted |
-| ENC, 1 MHz to 1 GHz at the follower output, Cd 50 fF | 120 e rms (stretch 90) | 85.3 e rms | ff_hot | extracted |
-| Phase margin of the amplifier loop, Cd 0 to 100 fF | 55 deg | 63.5 deg | ff_hot, Cd 0 | extracted |
-| Phase margin of the compensation loop, Cd 0 to 100 fF | 55 deg | 164.2 deg | ss_cold, Cd 100 fF | extracted |
-| Threshold dispersion, 30 mismatch samples | 90 e rms (stretch 50) | 84.6 e rms | tt | extracted |
-| Threshold shift with 0.5 nA leakage at 60 C | 100 e | 7.0 e | ss_cold process and supply at 60 C | extracted |
-| Power at 40 MHz, 600 e threshold | 25 uW | 24.69 uW | tt | extracted |
+| Krummenacher return ramp, steepest compare phase | 130 e | 99.6 e | ff_hot | extracted |
+| Rise time, 10 to 90 %, 750 e, Cd 50 fF | 10 ns | 9.25 ns | ss_cold | extracted |
+| ENC, 1 MHz to 1 GHz at the follower output, Cd 50 fF | 120 e rms (stretch 90) | 87.9 e rms | ff_hot | extracted |
+| Phase margin of the amplifier loop, Cd 0 to 100 fF | 55 deg | 65.1 deg | ff_hot, Cd 0 | extracted |
+| Phase margin of the compensation loop, Cd 0 to 100 fF | 55 deg | 163.8 deg | ss_cold, Cd 100 fF | extracted |
+| Threshold dispersion, 30 mismatch samples | 90 e rms (stretch 50) | 76.7 e rms | tt | extracted |
+| Threshold shift with 0.5 nA leakage at 60 C | 100 e | 6.7 e | ss_cold process and supply at 60 C | extracted |
+| Power at 40 MHz, 600 e threshold | 25 uW | 24.38 uW | tt | extracted |
 | Bias settled after the end of a 1 us supply ramp | 2 us | 0.84 us | ss_cold | extracted |
-| Model S-curve 50 % point against the noiseless switching charge | 40 e | 6.7 e | tt | model and extracted |
+| Model S-curve 50 % point against the noiseless switching charge | 40 e | 6.2 e | tt | model and extracted |
 | Logic testbench failures and unknown outputs after reset | 0 | 0 | RTL in Icarus | logic |
 | Setup slack of the routed logic, slow and fast, 5 % derate | 0 ns | 3.90 ns | slow | routed |
 | Hold slack of the routed logic, slow and fast, 5 % derate | 0 ns | 0.137 ns | fast | routed |
 | Routing and antenna violations of the routed logic | 0 | 0 | | routed |
 
-The stretch ENC row is met at every corner, and the stretch dispersion row is missed (84.6 e rms against 50 e). The dispersion was 63.2 e rms in the sign-off run before the start-up circuit changed. A schematic comparison of the threshold over 30 mismatch samples with the earlier and the present bias netlist is recorded in `doc/design_notes.rst` (Threshold dispersion after the start-up change).
+The stretch ENC row is met at every corner, and the stretch dispersion row is missed (76.7 e rms against 50 e).
 
 The project adds rows of its own.
 
 | Row | Limit | Worst figure | Source |
 |---|---|---|---|
-| Return ramp of the amplifier alone, 20 mismatch samples at ff_hot | 130 e | 129.4 e | extracted |
-| CSA baseline shift with 0.5 nA at 60 C, 20 samples at ss | 50 mV | 27.2 mV | extracted |
+| Return ramp of the amplifier alone, 20 mismatch samples at ff_hot | 130 e | 122.7 e | extracted |
+| CSA baseline shift with 0.5 nA at 60 C, 20 samples at ss | 50 mV | 29.4 mV | extracted |
 | Bias core current at the end of the start-up run | 0.1 uA or more | met | extracted |
-| Bias settled after the end of a 10 ns supply ramp, every corner | 2 us | 1.19 us (ss_cold) | extracted |
-| Noise occupancy per crossing at 600 e, every corner | 1e-6 | 4.1e-7 | model |
-| Largest threshold dispersion for a matrix-average occupancy of 1e-6 at 600 e, every corner | 70 e rms or more | 33.4 e rms, missed (pending) | model |
+| Bias settled after the end of a 10 ns supply ramp, every corner | 2 us | 1.20 us (ss_cold) | extracted |
+| Crossings after a 20 ke hit report nothing, 600 e threshold, Cd 0 and 50 fF, every corner | 0 errors | 0 errors | extracted |
+| The same at Cd 100 fF, every corner | 0 errors | 1 error at every corner, missed (pending) | extracted |
+| Noise occupancy per crossing at 600 e, every corner | 1e-6 | 7.7e-7 | model |
+| Largest threshold dispersion for a matrix-average occupancy of 1e-6 at 600 e, every corner | 70 e rms or more | 18.6 e rms, missed (pending) | model |
 | Masked pixel reports none of its 1 ke hits, every corner | 0 errors | 0 errors | extracted |
 | Enabled pixel reports a 1 ke step on `cal`, disabled one nothing, every corner | 0 errors | 0 errors | extracted |
 | Synthesised logic on the kit's transistor cells, every corner | 0 errors | 0 errors | kit layouts |
 
-At tt the pixel draws 12.81 uW from `vdda` and 11.89 uW from `vddd` (`power`). The earlier split of the logic supply, with the phase generator at 5.50 uW and the comparator's `and2` at 3.82 uW, came from copies of those blocks on supplies of their own, and the bench no longer runs them, because a copy draws its own mismatch sample. The `hits` bench sets the 600 e switching point at a `vth` of 21.3 mV at tt, 12.7 mV at ss_cold and 27.5 mV at ff_hot.
+At tt the pixel draws 12.83 uW from `vdda` and 11.54 uW from `vddd` (`power`). The earlier split of the logic supply, with the phase generator at 5.50 uW and the comparator's `and2` at 3.82 uW, came from copies of those blocks on supplies of their own, and the bench no longer runs them, because a copy draws its own mismatch sample. The `hits` bench sets the 600 e switching point at a `vth` of 24.8 mV at tt, 14.6 mV at ss_cold and 31.1 mV at ff_hot.
 
 The model (`model/`) takes its parameters from its own runs of the extracted blocks at each corner and gives these figures, from the `model` bench of that `make check` run.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ENC at Cd 50 fF, model fit (direct `.noise` integral) | 78.1 e (77.9) | 68.8 e (68.7) | 85.2 e (84.8) |
-| ENC terms: white series, 1/f series, parallel | 67.7, 23.7, 30.9 e | 60.0, 20.7, 26.5 e | 71.7, 26.4, 37.5 e |
-| amplifier input capacitance from the fit | 83.5 fF | 80.2 fF | 87.7 fF |
-| charge gain at the follower output, rise time | 12.82 uV/e, 7.27 ns | 12.06 uV/e, 8.67 ns | 13.93 uV/e, 6.49 ns |
-| share of the follower's peak seen at the decision | 0.64 | 0.54 | 0.71 |
-| threshold offset of the comparator | 60 e | 86 e | 154 e |
-| `vth` for a 600 e threshold | 20.9 mV | 12.4 mV | 25.5 mV |
-| noise at the decision (amplifier through the comparator, comparator, kT/C) | 112.4 e (94.1, 25.7, 55.7) | 103.2 e (81.3, 21.3, 59.9) | 121.7 e (106.4, 27.5, 52.4) |
-| noise occupancy per crossing at 600 e, against 1e-6 | 4.6e-8 | 3.1e-9 | 4.1e-7 |
-| largest threshold dispersion for a matrix-average occupancy of 1e-6 at 600 e, against 70 e rms | 57.5 e | 72.7 e | 33.4 e |
-| matrix-average occupancy at 600 e with a 63.2 e rms dispersion | 1.6e-6 | 3.6e-7 | 6.1e-6 |
-| transistor switching charge at the model's `vth`, agreement | 593.3 e, 6.7 e | not run (tt only) | not run (tt only) |
+| ENC at Cd 50 fF, model fit (direct `.noise` integral) | 80.1 e (79.9) | 70.0 e (69.9) | 87.7 e (87.4) |
+| ENC terms: white series, 1/f series, parallel | 70.3, 24.5, 29.7 e | 61.7, 21.3, 25.2 e | 74.9, 27.6, 36.2 e |
+| amplifier input capacitance from the fit | 78.8 fF | 75.7 fF | 83.0 fF |
+| charge gain at the follower output, rise time | 13.00 uV/e, 7.42 ns | 12.23 uV/e, 9.05 ns | 14.14 uV/e, 6.55 ns |
+| share of the follower's peak seen at the decision | 0.66 | 0.55 | 0.73 |
+| threshold offset of the comparator | 75 e | 114 e | 151 e |
+| `vth` for a 600 e threshold | 24.6 mV | 14.4 mV | 30.7 mV |
+| noise at the decision (amplifier through the comparator, comparator, kT/C) | 114.7 e (98.6, 24.7, 53.1) | 104.3 e (85.0, 20.5, 57.0) | 124.9 e (111.3, 26.5, 50.0) |
+| noise occupancy per crossing at 600 e, against 1e-6 | 8.3e-8 | 4.5e-9 | 7.7e-7 |
+| largest threshold dispersion for a matrix-average occupancy of 1e-6 at 600 e, against 70 e rms | 52.8 e | 71.0 e | 18.6 e |
+| matrix-average occupancy at 600 e with an 84.6 e rms dispersion | 1.3e-5 | 4.0e-6 | 3.5e-5 |
+| transistor switching charge at the model's `vth`, agreement | 593.8 e, 6.2 e | not run (tt only) | not run (tt only) |
 
-A matrix with one global threshold averages its noise occupancy over the pixels' threshold dispersion, so the model adds the two in quadrature. The project row `matrix_occupancy` asks for at least 70 e rms of allowed dispersion at every corner and is missed at tt and ff_hot, so it stands in `signoff/pending` until the comparator's noise at the decision comes down. The dispersion that the model takes for the second figure is `MEASURED_DISPERSION_E` in `model/threshold.py`, which held the `dispersion` row of the sign-off run before the start-up change (63.2 e rms) when that run was made. It now holds 84.6 e rms, so the next run prints a larger matrix average.
+A matrix with one global threshold averages its noise occupancy over the pixels' threshold dispersion, so the model adds the two in quadrature. The project row `matrix_occupancy` asks for at least 70 e rms of allowed dispersion at every corner and is missed at tt and ff_hot, so it stands in `signoff/pending` until the comparator's noise at the decision comes down. The dispersion that the model takes for the second figure is `MEASURED_DISPERSION_E` in `model/threshold.py`, which held 84.6 e rms, the `dispersion` row of the sign-off run before the follower was resized, when that run was made. It now holds the 76.7 e rms of that run, so the next run prints a smaller matrix average.
 
 The block benches give these figures at tt, each from one run of `signoff sim signoff/pixel.toml BENCH --corner tt` on the extracted blocks.
 
@@ -86,10 +88,10 @@ The block benches give these figures at tt, each from one run of `signoff sim si
 | comparator | margin to the flip-flop edge | 3.98 ns |
 | comparator | flip-flop edge to the `and2` closing | 0.53 ns |
 | comparator | `az1` and `az2` switch resistance at the zero point | 5.4 kOhm, 16.9 kOhm |
-| bias | Krummenacher tail current | 1.91 nA |
+| bias | Krummenacher tail current | 1.79 nA |
 | bias | core current, `vbp` and `vbn` branches | 0.249 uA, 0.309 uA |
 | bias | CSA baseline `vbl` | 0.503 V |
-| follower | gain, output level, time constant | 0.852, 0.217 V, 3.25 ns |
+| follower | gain, output level, time constant | 0.862, 0.254 V, 2.33 ns |
 
 The comparator bench drives the comparator alone with a bench source that ramps to the follower's full step in 4 ns, so its `vth` for 600 e is higher than that of the whole channel, whose signal at the decision is only part of the follower's peak.
 
@@ -179,7 +181,7 @@ make plots
 
 `make characterise` exits non-zero when any point fails. `make plots` runs the sweeps first if they were never run, leaves failed points out of the curves, and fails when a run that a curve needs left no results. To rerun some points alone, give `characterise/run.py` a regular expression on the point's sweep, corner and setting, for example `python3 characterise/run.py --only 'threshold_vth tt'`. The other points of `doc/characterisation.csv` are kept.
 
-The `threshold_vth` points are so far recorded at tt alone (15 and 25 mV, 23.6 e/mV and 97 e at a `vth` of zero), and the `hits_supply` point at 1.08 V alone (no errors at a `vth` of 21.3 mV), on the extracted channel. The other points of these two sweeps are still to be run.
+The `threshold_vth` points are so far recorded at tt alone (15 and 25 mV, 23.6 e/mV and 97 e at a `vth` of zero), and the `hits_supply` point at 1.08 V alone (no errors at a `vth` of 21.3 mV), on the extracted channel. The other points of these two sweeps are still to be run. Every point in `doc/characterisation.csv`, and the curves drawn from them, were recorded before the follower was resized and the Krummenacher tail lowered, and have not been run again since, so they describe the earlier channel.
 
 Run each block's bench at the crossing corners, outside CI:
 
