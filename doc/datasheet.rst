@@ -123,7 +123,9 @@ Operating conditions
    * - Detector leakage
      - up to 0.5 nA
    * - ``vth`` for a 600 e threshold
-     - 15 to 31 mV over the corners
+     - 15 to 31 mV over the corners, for a hit whose charge arrives 1.5 ns
+       after ``clk`` falls; an earlier hit trips at less charge and needs a
+       higher ``vth``
    * - Calibration step on ``cal``
      - 0 to 0.2 V, 14.6 mV for 1000 e
 
@@ -370,9 +372,12 @@ Calibration
 -----------
 
 To measure a pixel's threshold in electrons, you enable its injection, raise
-``cal`` by a step V during a reset phase and lower it 1.5 ns into a later
-compare phase. The fall injects Cinj times V, 1000 e for 14.6 mV, as
-electrons. The rise injects the opposite charge, which moves the CSA output
+``cal`` by a step V at least one whole crossing before the compare phase in
+which it falls, and lower it 1.5 ns into that compare phase. A rise in the
+reset phase just before that compare phase leaves the step unreported,
+because the CSA is still moving from the rise when the comparator takes its
+zero; the ``config`` bench raises ``cal`` 34 ns before the fall. The fall
+injects Cinj times V, 1000 e for 14.6 mV, as electrons. The rise injects the opposite charge, which moves the CSA output
 away from a hit and returns within a few microseconds. Repeating the pattern
 over a range of steps gives the calibration S-curve, whose 50 % point is the
 threshold and whose width is the noise at the decision. You can fit a

@@ -57,7 +57,7 @@ The project adds rows of its own.
 | Enabled pixel reports a 1 ke step on `cal`, disabled one nothing, every corner | 0 errors | 0 errors | extracted |
 | Synthesised logic on the kit's transistor cells, every corner | 0 errors | 0 errors | kit layouts |
 
-At tt the pixel draws 12.83 uW from `vdda` and 11.54 uW from `vddd` (`power`). The earlier split of the logic supply, with the phase generator at 5.50 uW and the comparator's `and2` at 3.82 uW, came from copies of those blocks on supplies of their own, and the bench no longer runs them, because a copy draws its own mismatch sample. The `hits` bench sets the 600 e switching point at a `vth` of 24.8 mV at tt, 14.6 mV at ss_cold and 31.1 mV at ff_hot.
+At tt the pixel draws 12.83 uW from `vdda` and 11.54 uW from `vddd` (`power`). The earlier split of the logic supply, with the phase generator at 5.50 uW and the comparator's `and2` at 3.82 uW, came from copies of those blocks on supplies of their own, and the bench no longer runs them, because a copy draws its own mismatch sample. The `hits` bench sets the 600 e switching point at a `vth` of 24.8 mV at tt, 14.6 mV at ss_cold and 31.1 mV at ff_hot, for a hit whose charge arrives 1.5 ns after `clk` falls; an earlier hit trips at less charge and needs a higher `vth`.
 
 The model (`model/`) takes its parameters from its own runs of the extracted blocks at each corner and gives these figures, from the `model` bench of that `make check` run.
 
@@ -69,7 +69,7 @@ The model (`model/`) takes its parameters from its own runs of the extracted blo
 | charge gain at the follower output, rise time | 13.00 uV/e, 7.42 ns | 12.23 uV/e, 9.05 ns | 14.14 uV/e, 6.55 ns |
 | share of the follower's peak seen at the decision | 0.66 | 0.55 | 0.73 |
 | threshold offset of the comparator | 75 e | 114 e | 151 e |
-| `vth` for a 600 e threshold | 24.6 mV | 14.4 mV | 30.7 mV |
+| `vth` for a 600 e threshold, hit 1.5 ns after `clk` falls | 24.6 mV | 14.4 mV | 30.7 mV |
 | noise at the decision (amplifier through the comparator, comparator, kT/C) | 114.7 e (98.6, 24.7, 53.1) | 104.3 e (85.0, 20.5, 57.0) | 124.9 e (111.3, 26.5, 50.0) |
 | noise occupancy per crossing at 600 e, against 1e-6 | 8.3e-8 | 4.5e-9 | 7.7e-7 |
 | largest threshold dispersion for a matrix-average occupancy of 1e-6 at 600 e, against 70 e rms | 52.8 e | 71.0 e | 18.6 e |
