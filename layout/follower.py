@@ -9,7 +9,6 @@ def draw(drawing):
     # follower over sink, sources and drains in one column
     follow = place(cell, drawing.pcell("nmos", w="4u", l="1u", ng=2), 0, 0)
     sink = place(cell, drawing.pcell("nmos", w="3u", l="2u", ng=1), 0, -6)
-    sink_left, sink_right = shapes_of(drawing, sink, "Metal1")
 
     # out joins both follower sources under the device and the sink drain
     wire(drawing, cell, "Metal1", [(0.15, 1.0), (0.15, -1.0), (2.91, -1.0), (2.91, 1.0)])
