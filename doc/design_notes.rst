@@ -422,13 +422,17 @@ Threshold dispersion after the start-up change
    the run before it measured 63.2 e rms, and the amplifier's return ramp
    over 20 samples at ff_hot reached 129.4 e where it had reached 119.7 e.
    The samples of the two runs are not the same pixels, because the netlist
-   gained devices that draw their own mismatch. On the schematic the threshold at a ``vth`` of
-   25 mV over 30 samples spread by 38.4 e rms with the earlier bias netlist
-   and by 28.7 e rms with the present one (10 and 5 samples below the
-   search's 100 e bracket, left out), and the return ramp over 20 samples at
-   ff_hot reached 124.1 e and 119.1 e (sigma 8.0 e both). No worsening by the
-   start-up circuit was found. The ramp's margin over a matrix is finding 21
-   of the design review and stays open (``matrix_return_ramp``).
+   gained devices that draw their own mismatch. On the schematic, the
+   threshold at a ``vth`` of 25 mV was searched over 30 samples with the
+   earlier bias netlist and with the present one. In 10 and 5 of the samples
+   the pixel switched below the search's 100 e bracket, so neither run gives
+   a spread over all 30 samples, and this comparison decides nothing about
+   the dispersion. The return ramp over 20 samples at ff_hot reached 124.1 e
+   and 119.1 e (sigma 8.0 e both), so the ramp was not worsened by the
+   start-up circuit. The dispersion over all of its samples is the
+   ``dispersion`` row of each sign-off run. The ramp's margin over a matrix
+   is finding 21 of the design review and stays open
+   (``matrix_return_ramp``).
 
 CSA baseline over the corners
    The first baseline reference stacked the follower replica on a second
