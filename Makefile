@@ -12,6 +12,10 @@ GDS := build/gds/pixel_channel.gds
 LOGIC := build/logic/pixel_logic.spice
 SWEEPS := build/characterise/swept
 
+# a target whose recipe fails leaves no file behind, so that the next make
+# builds and checks it again
+.DELETE_ON_ERROR:
+
 .PHONY: sim check test crossings characterise layout plots model logic flow lock clean
 
 # run every bench once at the typical corner, stopping at the first failure
@@ -50,12 +54,14 @@ $(LOGIC): rtl/pixel_logic.sv $(wildcard flow/*)
 crossings: $(GDS) $(LOGIC)
 	crossings/run.sh
 
-# GDS of every drawn block into build/gds
+# GDS of every drawn block into build/gds, then the wide-metal space rules
+# that the kit's DRC deck reports nothing for (layout/wide_space.py)
 # The kit's PCells write a fixed file name into the temporary folder, so each
 # build takes a folder of its own to avoid a race with a parallel build.
 define draw
 @mkdir -p build/gds
 @tmp=$$(mktemp -d) && BLOCKS="$(DRAWN)" TMPDIR=$$tmp klayout -zz -r layout/build.py; status=$$?; rm -rf $$tmp; exit $$status
+@GDS="$(DRAWN:%=build/gds/%.gds)" klayout -zz -r layout/wide_space.py
 endef
 
 layout:

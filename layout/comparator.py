@@ -19,9 +19,12 @@ VDDA_Y = 8.2
 TIE_Y = 5.5
 TOP = 8.9
 
-# capacitor array, unit pitch and the slots of Cth and the empty corner
+# capacitor array: unit size, the unit's Metal5 bottom plate (0.6 um beyond
+# the MIM on each side), and a pitch that leaves 0.24 um between Cth's plate
+# and the Cc plates beside it, both wider than 0.39 um (rule Mn.e)
 UNIT = 1.58
-PITCH = 3.0
+PLATE = UNIT + 1.2
+PITCH = PLATE + 0.24
 COLUMNS = 4
 ROWS = 3
 CTH_SLOT = (3, 0)
@@ -147,9 +150,8 @@ def capacitors(drawing, cell):
                 place(cell, unit, 0.6 + column * PITCH, 0.6 + row * PITCH)
 
     # join the Cc bottom plates around Cth and the empty corner
-    edge = PITCH - 0.22
-    rect(drawing, cell, "Metal5", 0, 0, 2 * PITCH + edge, PITCH + edge)
-    rect(drawing, cell, "Metal5", PITCH, PITCH, 3 * PITCH + edge, 2 * PITCH + edge)
+    rect(drawing, cell, "Metal5", 0, 0, 2 * PITCH + PLATE, PITCH + PLATE)
+    rect(drawing, cell, "Metal5", PITCH, PITCH, 3 * PITCH + PLATE, 2 * PITCH + PLATE)
 
     # Cover every unit's top plate with one TopMetal1 sheet, so that each unit
     # sees the same stray capacitance to its bottom plate and the Cth to Cc
@@ -165,7 +167,7 @@ def draw(drawing):
 
     # place Cc as ten units and Cth as one
     sheet_right = capacitors(drawing, cell)
-    cth_right = CTH_SLOT[0] * PITCH + PITCH - 0.22
+    cth_right = CTH_SLOT[0] * PITCH + PLATE
     via_stack(drawing, cell, "Metal1", "Metal5", cth_right - 0.3, PLATE_Y)
     rect(drawing, cell, "Metal1", cth_right - 0.5, PLATE_Y - 0.155, cth_right - 0.1, PLATE_Y + 0.155)
     via_stack(drawing, cell, "Metal2", "Metal5", 0.3, 4.5)

@@ -16,7 +16,7 @@ The datasheet, `doc/datasheet.rst`, gives the ports, the operating conditions, t
 
 ## Results
 
-Figures for the transistors come from the extracted layout. The whole channel and the injection switch are drawn by the scripts in `layout/`, clean in DRC and LVS, and every channel bench simulates their Magic extraction, with every device, junction and coupling capacitance between blocks. The kit cells of the pixel's logic are simulated from the kit's own layouts, extracted. Noise figures are estimates from `.noise`, since ngspice devices are silent in transient.
+Figures for the transistors come from the extracted layout. The whole channel and the injection switch are drawn by the scripts in `layout/`, clean in DRC and LVS, and every channel bench simulates their Magic extraction, with every device, junction and coupling capacitance between blocks. The kit's DRC deck reports nothing for two wide Metal5 plates 0.22 um apart, so `make layout` also checks the wide-metal space rules (M1.e, Mn.e, M1.f and Mn.f) on every drawn block with `layout/wide_space.py`, and fails on any finding; the sign-off's drc check keeps an open `tool:` row for them in `signoff/pending`. The kit cells of the pixel's logic are simulated from the kit's own layouts, extracted. Noise figures are estimates from `.noise`, since ngspice devices are silent in transient.
 
 The worst figures over the three corners (tt 1.2 V 27 C, ss_cold 1.08 V -30 C, ff_hot 1.32 V 60 C) come from one run of `make check` on this revision, which leaves them in `build/signoff/pixel/spec/table.md`.
 
