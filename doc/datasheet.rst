@@ -164,7 +164,7 @@ are silent in transient.
      - extracted
    * - Return ramp across one compare phase
      - 130 e
-     - 99.6 e
+     - 99.7 e
      - ff_hot
      - extracted
    * - Rise time, 10 to 90 %, 750 e, Cd 50 fF
@@ -189,17 +189,17 @@ are silent in transient.
      - extracted
    * - Threshold dispersion, 30 mismatch samples
      - 90 e rms
-     - 76.7 e rms
+     - 78.1 e rms
      - tt
      - extracted
    * - Threshold shift with 0.5 nA leakage at 60 C
      - 100 e
-     - 6.7 e
+     - 6.3 e
      - ss_cold
      - extracted
    * - Power at 40 MHz, 600 e threshold
      - 25 uW
-     - 24.38 uW
+     - 24.35 uW
      - tt
      - extracted
    * - Bias settled after the supply ramp
@@ -214,7 +214,7 @@ are silent in transient.
      - model and extracted
    * - Noise occupancy per crossing at 600 e
      - 1e-6
-     - 7.7e-7
+     - 7.4e-7
      - ff_hot
      - model
    * - Crossings after a 20 ke hit silent, Cd 0 and 50 fF
@@ -276,34 +276,35 @@ and kT/C of both zeros.
      - Occupancy at 600 e
      - Limit
    * - tt
-     - 80.1 e
+     - 80.2 e
      - 114.7 e
-     - 8.3e-8
+     - 8.4e-8
      - 1e-6
    * - ss_cold
      - 70.0 e
-     - 104.3 e
+     - 104.4 e
      - 4.5e-9
      - 1e-6
    * - ff_hot
      - 87.7 e
-     - 124.9 e
-     - 7.7e-7
+     - 124.7 e
+     - 7.4e-7
      - 1e-6
 
 Every corner is under 1e-6. Source: model, parameters from the extracted
 blocks, the ``model`` bench of one ``make check`` run at each corner. At
 ff_hot, where the margin is smallest, the noise at the decision is made of
-111.3 e of amplifier noise seen through the comparator, 26.5 e of the
-comparator's own and 50.0 e of kT/C from the two zeros.
+111.1 e of amplifier noise seen through the comparator, 26.5 e of the
+comparator's own and 49.9 e of kT/C from the two zeros.
 
 A matrix with one global ``vth`` and no trim spreads its thresholds by the
 pixels' dispersion, so its average occupancy is that of a pixel whose noise
 is the noise at the decision and the dispersion added in quadrature. The
-table gives the average at a dispersion of 84.6 e rms and
+table gives the average at a dispersion of 76.7 e rms, the ``dispersion``
+row of an earlier sign-off run that the model held when this run was made, and
 the largest dispersion that still holds the average at 1e-6. The project
 row ``matrix_occupancy`` asks for at least 70 e rms and is missed at tt and
-ff_hot. The measured dispersion is now 76.7 e rms, still above what either
+ff_hot. The measured dispersion is now 78.1 e rms, still above what either
 corner allows. Source: model, parameters from the extracted blocks, the ``model``
 bench of one ``make check`` run at each corner.
 
@@ -312,17 +313,17 @@ bench of one ``make check`` run at each corner.
    :widths: 16 30 30
 
    * - Corner
-     - Matrix average at 84.6 e rms
+     - Matrix average at 76.7 e rms
      - Dispersion allowed for 1e-6
    * - tt
-     - 1.3e-5
-     - 52.8 e rms
+     - 6.8e-6
+     - 52.7 e rms
    * - ss_cold
-     - 4.0e-6
+     - 1.8e-6
      - 71.0 e rms
    * - ff_hot
-     - 3.5e-5
-     - 18.6 e rms
+     - 2.1e-5
+     - 19.8 e rms
 
 Curves
 ------
@@ -516,7 +517,7 @@ routed block measures about 29 x 29 um with its own supply grid.
 Known limits
 ------------
 
-- The stretch dispersion row is missed (76.7 e rms against 50 e rms).
+- The stretch dispersion row is missed (78.1 e rms against 50 e rms).
 - After a 20 ke hit at Cd 100 fF the next, empty crossing reports a hit at
   every corner (``echo`` bench). At Cd 0 and 50 fF it stays silent.
 - The characterisation points and the curves above were recorded before the

@@ -5,7 +5,7 @@ from statistics import NormalDist
 
 # The untrimmed threshold dispersion of the last sign-off run (dispersion row,
 # 30 mismatch samples at tt, extracted layout). Update it after the next run.
-MEASURED_DISPERSION_E = 76.7
+MEASURED_DISPERSION_E = 78.1
 
 
 def trip_voltage(vth, offset, slope):

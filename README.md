@@ -24,14 +24,14 @@ The worst figures over the three corners (tt 1.2 V 27 C, ss_cold 1.08 V -30 C, f
 |---|---|---|---|---|
 | 1 ke hits in adjacent crossings, empty crossings silent, 600 e threshold | 0 errors | 0 errors | every corner | extracted |
 | 1 ke hit in the crossing after a 20 ke hit | 0 errors | 0 errors | tt | extracted |
-| Krummenacher return ramp, steepest compare phase | 130 e | 99.6 e | ff_hot | extracted |
+| Krummenacher return ramp, steepest compare phase | 130 e | 99.7 e | ff_hot | extracted |
 | Rise time, 10 to 90 %, 750 e, Cd 50 fF | 10 ns | 9.25 ns | ss_cold | extracted |
 | ENC, 1 MHz to 1 GHz at the follower output, Cd 50 fF | 120 e rms (stretch 90) | 87.9 e rms | ff_hot | extracted |
 | Phase margin of the amplifier loop, Cd 0 to 100 fF | 55 deg | 65.1 deg | ff_hot, Cd 0 | extracted |
 | Phase margin of the compensation loop, Cd 0 to 100 fF | 55 deg | 163.8 deg | ss_cold, Cd 100 fF | extracted |
-| Threshold dispersion, 30 mismatch samples | 90 e rms (stretch 50) | 76.7 e rms | tt | extracted |
-| Threshold shift with 0.5 nA leakage at 60 C | 100 e | 6.7 e | ss_cold process and supply at 60 C | extracted |
-| Power at 40 MHz, 600 e threshold | 25 uW | 24.38 uW | tt | extracted |
+| Threshold dispersion, 30 mismatch samples | 90 e rms (stretch 50) | 78.1 e rms | tt | extracted |
+| Threshold shift with 0.5 nA leakage at 60 C | 100 e | 6.3 e | ss_cold process and supply at 60 C | extracted |
+| Power at 40 MHz, 600 e threshold | 25 uW | 24.35 uW | tt | extracted |
 | Bias settled after the end of a 1 us supply ramp | 2 us | 0.84 us | ss_cold | extracted |
 | Model S-curve 50 % point against the noiseless switching charge | 40 e | 6.2 e | tt | model and extracted |
 | Logic testbench failures and unknown outputs after reset | 0 | 0 | RTL in Icarus | logic |
@@ -39,7 +39,7 @@ The worst figures over the three corners (tt 1.2 V 27 C, ss_cold 1.08 V -30 C, f
 | Hold slack of the routed logic, slow and fast, 5 % derate | 0 ns | 0.137 ns | fast | routed |
 | Routing and antenna violations of the routed logic | 0 | 0 | | routed |
 
-The stretch ENC row is met at every corner, and the stretch dispersion row is missed (76.7 e rms against 50 e).
+The stretch ENC row is met at every corner, and the stretch dispersion row is missed (78.1 e rms against 50 e).
 
 The project adds rows of its own.
 
@@ -51,32 +51,32 @@ The project adds rows of its own.
 | Bias settled after the end of a 10 ns supply ramp, every corner | 2 us | 1.20 us (ss_cold) | extracted |
 | Crossings after a 20 ke hit report nothing, 600 e threshold, Cd 0 and 50 fF, every corner | 0 errors | 0 errors | extracted |
 | The same at Cd 100 fF, every corner | 0 errors | 1 error at every corner, missed (pending) | extracted |
-| Noise occupancy per crossing at 600 e, every corner | 1e-6 | 7.7e-7 | model |
-| Largest threshold dispersion for a matrix-average occupancy of 1e-6 at 600 e, every corner | 70 e rms or more | 18.6 e rms, missed (pending) | model |
+| Noise occupancy per crossing at 600 e, every corner | 1e-6 | 7.4e-7 | model |
+| Largest threshold dispersion for a matrix-average occupancy of 1e-6 at 600 e, every corner | 70 e rms or more | 19.8 e rms, missed (pending) | model |
 | Masked pixel reports none of its 1 ke hits, every corner | 0 errors | 0 errors | extracted |
 | Enabled pixel reports a 1 ke step on `cal`, disabled one nothing, every corner | 0 errors | 0 errors | extracted |
 | Synthesised logic on the kit's transistor cells, every corner | 0 errors | 0 errors | kit layouts |
 
-At tt the pixel draws 12.83 uW from `vdda` and 11.54 uW from `vddd` (`power`). The earlier split of the logic supply, with the phase generator at 5.50 uW and the comparator's `and2` at 3.82 uW, came from copies of those blocks on supplies of their own, and the bench no longer runs them, because a copy draws its own mismatch sample. The `hits` bench sets the 600 e switching point at a `vth` of 24.8 mV at tt, 14.6 mV at ss_cold and 31.1 mV at ff_hot, for a hit whose charge arrives 1.5 ns after `clk` falls; an earlier hit trips at less charge and needs a higher `vth`.
+At tt the pixel draws 12.83 uW from `vdda` and 11.52 uW from `vddd` (`power`). The earlier split of the logic supply, with the phase generator at 5.50 uW and the comparator's `and2` at 3.82 uW, came from copies of those blocks on supplies of their own, and the bench no longer runs them, because a copy draws its own mismatch sample. The `hits` bench sets the 600 e switching point at a `vth` of 25.2 mV at tt, 14.6 mV at ss_cold and 31.1 mV at ff_hot, for a hit whose charge arrives 1.5 ns after `clk` falls; an earlier hit trips at less charge and needs a higher `vth`.
 
 The model (`model/`) takes its parameters from its own runs of the extracted blocks at each corner and gives these figures, from the `model` bench of that `make check` run.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ENC at Cd 50 fF, model fit (direct `.noise` integral) | 80.1 e (79.9) | 70.0 e (69.9) | 87.7 e (87.4) |
-| ENC terms: white series, 1/f series, parallel | 70.3, 24.5, 29.7 e | 61.7, 21.3, 25.2 e | 74.9, 27.6, 36.2 e |
+| ENC at Cd 50 fF, model fit (direct `.noise` integral) | 80.2 e (79.9) | 70.0 e (69.9) | 87.7 e (87.4) |
+| ENC terms: white series, 1/f series, parallel | 70.3, 24.5, 29.7 e | 61.8, 21.3, 25.3 e | 74.9, 27.6, 36.2 e |
 | amplifier input capacitance from the fit | 78.8 fF | 75.7 fF | 83.0 fF |
 | charge gain at the follower output, rise time | 13.00 uV/e, 7.42 ns | 12.23 uV/e, 9.05 ns | 14.14 uV/e, 6.55 ns |
 | share of the follower's peak seen at the decision | 0.66 | 0.55 | 0.73 |
-| threshold offset of the comparator | 75 e | 114 e | 151 e |
-| `vth` for a 600 e threshold, hit 1.5 ns after `clk` falls | 24.6 mV | 14.4 mV | 30.7 mV |
-| noise at the decision (amplifier through the comparator, comparator, kT/C) | 114.7 e (98.6, 24.7, 53.1) | 104.3 e (85.0, 20.5, 57.0) | 124.9 e (111.3, 26.5, 50.0) |
-| noise occupancy per crossing at 600 e, against 1e-6 | 8.3e-8 | 4.5e-9 | 7.7e-7 |
-| largest threshold dispersion for a matrix-average occupancy of 1e-6 at 600 e, against 70 e rms | 52.8 e | 71.0 e | 18.6 e |
-| matrix-average occupancy at 600 e with an 84.6 e rms dispersion | 1.3e-5 | 4.0e-6 | 3.5e-5 |
+| threshold offset of the comparator | 75 e | 114 e | 152 e |
+| `vth` for a 600 e threshold, hit 1.5 ns after `clk` falls | 24.7 mV | 14.4 mV | 30.7 mV |
+| noise at the decision (amplifier through the comparator, comparator, kT/C) | 114.7 e (98.6, 24.7, 53.1) | 104.4 e (85.0, 20.5, 57.0) | 124.7 e (111.1, 26.5, 49.9) |
+| noise occupancy per crossing at 600 e, against 1e-6 | 8.4e-8 | 4.5e-9 | 7.4e-7 |
+| largest threshold dispersion for a matrix-average occupancy of 1e-6 at 600 e, against 70 e rms | 52.7 e | 71.0 e | 19.8 e |
+| matrix-average occupancy at 600 e with a 76.7 e rms dispersion | 6.8e-6 | 1.8e-6 | 2.1e-5 |
 | transistor switching charge at the model's `vth`, agreement | 593.8 e, 6.2 e | not run (tt only) | not run (tt only) |
 
-A matrix with one global threshold averages its noise occupancy over the pixels' threshold dispersion, so the model adds the two in quadrature. The project row `matrix_occupancy` asks for at least 70 e rms of allowed dispersion at every corner and is missed at tt and ff_hot, so it stands in `signoff/pending` until the comparator's noise at the decision comes down. The dispersion that the model takes for the second figure is `MEASURED_DISPERSION_E` in `model/threshold.py`, which held 84.6 e rms, the `dispersion` row of the sign-off run before the follower was resized, when that run was made. It now holds the 76.7 e rms of that run, so the next run prints a smaller matrix average.
+A matrix with one global threshold averages its noise occupancy over the pixels' threshold dispersion, so the model adds the two in quadrature. The project row `matrix_occupancy` asks for at least 70 e rms of allowed dispersion at every corner and is missed at tt and ff_hot, so it stands in `signoff/pending` until the comparator's noise at the decision comes down. The dispersion that the model takes for the matrix average is `MEASURED_DISPERSION_E` in `model/threshold.py`, which held 76.7 e rms, the `dispersion` row of an earlier sign-off run, when that run was made. It now holds 78.1 e rms, the `dispersion` row of that run, so the next run prints a slightly larger matrix average.
 
 The block benches give these figures at tt, each from one run of `signoff sim signoff/pixel.toml BENCH --corner tt` on the extracted blocks.
 
@@ -194,7 +194,7 @@ make crossings
 | Folder | Contents |
 |---|---|
 | `netlist/` | one SPICE subcircuit a file, `pixel_channel.spice` above the analog leaves and `pixel.spice` at the top |
-| `layout/` | klayout.db drawing scripts, one a block and one for the channel |
+| `layout/` | klayout.db drawing scripts, one a block and one for the channel, the wide-metal space check and the layout plot |
 | `bench/` | ngspice testbenches |
 | `model/` | the Python model, its decks and the S-curve fitter |
 | `rtl/`, `tb/`, `flow/` | the pixel's logic, its Icarus testbench and its OpenROAD flow |
