@@ -300,29 +300,29 @@ comparator's own and 49.9 e of kT/C from the two zeros.
 A matrix with one global ``vth`` and no trim spreads its thresholds by the
 pixels' dispersion, so its average occupancy is that of a pixel whose noise
 is the noise at the decision and the dispersion added in quadrature. The
-table gives the average at a dispersion of 76.7 e rms, the ``dispersion``
-row of an earlier sign-off run that the model held when this run was made, and
-the largest dispersion that still holds the average at 1e-6. The project
-row ``matrix_occupancy`` asks for at least 70 e rms and is missed at tt and
-ff_hot. The measured dispersion is now 78.1 e rms, still above what either
-corner allows. Source: model, parameters from the extracted blocks, the ``model``
-bench of one ``make check`` run at each corner.
+table gives the average at the measured dispersion of 78.1 e rms (the
+``dispersion`` row of the same run) and the largest dispersion that still
+holds the average at 1e-6. The project row ``matrix_occupancy`` asks for at
+least 70 e rms and is missed at tt and ff_hot; the measured dispersion is
+above what either corner allows. Source: model, parameters from the
+extracted blocks, the ``model`` bench of one ``make check`` run at each
+corner.
 
 .. list-table::
    :header-rows: 1
    :widths: 16 30 30
 
    * - Corner
-     - Matrix average at 76.7 e rms
+     - Matrix average at 78.1 e rms
      - Dispersion allowed for 1e-6
    * - tt
-     - 6.8e-6
+     - 7.6e-6
      - 52.7 e rms
    * - ss_cold
-     - 1.8e-6
+     - 2.1e-6
      - 71.0 e rms
    * - ff_hot
-     - 2.1e-5
+     - 2.3e-5
      - 19.8 e rms
 
 Curves

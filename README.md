@@ -73,10 +73,10 @@ The model (`model/`) takes its parameters from its own runs of the extracted blo
 | noise at the decision (amplifier through the comparator, comparator, kT/C) | 114.7 e (98.6, 24.7, 53.1) | 104.4 e (85.0, 20.5, 57.0) | 124.7 e (111.1, 26.5, 49.9) |
 | noise occupancy per crossing at 600 e, against 1e-6 | 8.4e-8 | 4.5e-9 | 7.4e-7 |
 | largest threshold dispersion for a matrix-average occupancy of 1e-6 at 600 e, against 70 e rms | 52.7 e | 71.0 e | 19.8 e |
-| matrix-average occupancy at 600 e with a 76.7 e rms dispersion | 6.8e-6 | 1.8e-6 | 2.1e-5 |
+| matrix-average occupancy at 600 e with a 78.1 e rms dispersion | 7.6e-6 | 2.1e-6 | 2.3e-5 |
 | transistor switching charge at the model's `vth`, agreement | 593.8 e, 6.2 e | not run (tt only) | not run (tt only) |
 
-A matrix with one global threshold averages its noise occupancy over the pixels' threshold dispersion, so the model adds the two in quadrature. The project row `matrix_occupancy` asks for at least 70 e rms of allowed dispersion at every corner and is missed at tt and ff_hot, so it stands in `signoff/pending` until the comparator's noise at the decision comes down. The dispersion that the model takes for the matrix average is `MEASURED_DISPERSION_E` in `model/threshold.py`, which held 76.7 e rms, the `dispersion` row of an earlier sign-off run, when that run was made. It now holds 78.1 e rms, the `dispersion` row of that run, so the next run prints a slightly larger matrix average.
+A matrix with one global threshold averages its noise occupancy over the pixels' threshold dispersion, so the model adds the two in quadrature. The project row `matrix_occupancy` asks for at least 70 e rms of allowed dispersion at every corner and is missed at tt and ff_hot, so it stands in `signoff/pending` until the comparator's noise at the decision comes down. The dispersion that the model takes for the matrix average is `MEASURED_DISPERSION_E` in `model/threshold.py`, which holds 78.1 e rms, the `dispersion` row of the same run.
 
 The block benches give these figures at tt, each from one run of `signoff sim signoff/pixel.toml BENCH --corner tt` on the extracted blocks.
 
@@ -170,7 +170,7 @@ Run the tests and the whole sign-off over every corner and mismatch sample, as C
 make check
 ```
 
-`make check` runs the pytest cases, builds the layout and the flow, prints `signoff/pending`, runs `signoff run` on every configuration in `signoff/`, and fails unless the last line of each is `SIGNOFF PASS` or `SIGNOFF OPEN`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list. `signoff/pixel.toml` holds the rows of the specification on the extracted channel with the model, the logic and the flow, `signoff/pixel_channel.toml` checks the whole drawing in DRC and LVS, and each drawn block has a configuration of its own (`signoff/csa.toml` and so on) with DRC, LVS and rows on that block. The run took 19.8 min on 8 cores in a fresh clone. `signoff/pixel.toml` ended in `SIGNOFF OPEN`, with the `matrix_occupancy` and `empty_after_large_hit_100f` rows on the pending list, and every other configuration in `SIGNOFF PASS`.
+`make check` runs the pytest cases, builds the layout and the flow, prints `signoff/pending`, runs `signoff run` on every configuration in `signoff/`, and fails unless the last line of each is `SIGNOFF PASS` or `SIGNOFF OPEN`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list. `signoff/pixel.toml` holds the rows of the specification on the extracted channel with the model, the logic and the flow, `signoff/pixel_channel.toml` checks the whole drawing in DRC and LVS, and each drawn block has a configuration of its own (`signoff/csa.toml` and so on) with DRC, LVS and rows on that block. The run took 17.7 min on 8 cores in a fresh clone. `signoff/pixel.toml` ended in `SIGNOFF OPEN`, with the `matrix_occupancy` and `empty_after_large_hit_100f` rows on the pending list, and every other configuration in `SIGNOFF PASS`.
 
 Run the characterisation sweeps for the datasheet (ENC over Cd 0 to 100 fF, the threshold over Cd, temperature and supply, the threshold at three `vth` values with its slope and offset at every corner, the `hits` pattern at one fixed `vth` from 1.08 to 1.32 V, the model at each corner and a hit's waveform), which record every point in `doc/characterisation.csv`, failures too, and then draw the curves:
 
