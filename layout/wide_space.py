@@ -4,9 +4,9 @@
 # separation between a metal layer and its own wide part; that form reports
 # nothing for two wide Metal5 plates 0.22 um apart, so this check stands in
 # for them, as a space check whose edge pairs are kept where one side lies on
-# the metal's wide part. It reads each GDS named
-# in GDS (default: every file in build/gds), prints each finding under the
-# rule's name, and exits 1 on any finding or on a file that it can't read.
+# the metal's wide part. It reads each GDS named in GDS (default: every file
+# in build/gds), prints each finding under the rule's name, and exits 1 on any
+# finding or on a file that it can't read.
 #
 #   M1.e  0.22 um beside Metal1 wider than 0.3 um, over a run of more than 1 um
 #   Mn.e  0.24 um beside Metal2 to Metal5 wider than 0.39 um, run over 1 um
@@ -18,10 +18,14 @@ import sys
 
 import pya
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from kit import LAYERS
+
 # rule, layer, minimum space, width over which it applies, run over which it applies (um)
-RULES = [("M1.e", "Metal1", (8, 0), 0.22, 0.3, 1.0), ("M1.f", "Metal1", (8, 0), 0.6, 10.0, 10.0)]
-for n, layer in ((2, (10, 0)), (3, (30, 0)), (4, (50, 0)), (5, (67, 0))):
-    RULES += [(f"M{n}.e", f"Metal{n}", layer, 0.24, 0.39, 1.0), (f"M{n}.f", f"Metal{n}", layer, 0.6, 10.0, 10.0)]
+RULES = [("M1.e", "Metal1", 0.22, 0.3, 1.0), ("M1.f", "Metal1", 0.6, 10.0, 10.0)]
+for n in range(2, 6):
+    RULES += [(f"M{n}.e", f"Metal{n}", 0.24, 0.39, 1.0), (f"M{n}.f", f"Metal{n}", 0.6, 10.0, 10.0)]
 
 
 def nm(value):
@@ -31,8 +35,8 @@ def nm(value):
 def findings(layout, cell):
     """(rule, text) for each edge pair that breaks a wide-metal space rule."""
     found = []
-    for rule, name, (number, datatype), space, width, run in RULES:
-        metal = pya.Region(cell.begin_shapes_rec(layout.layer(number, datatype)))
+    for rule, name, space, width, run in RULES:
+        metal = pya.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name])))
         metal.merge()
         # the wide part, as the kit's deck takes it: what survives an opening by the width
         wide_edges = metal.sized(-nm(width) // 2).sized(nm(width) // 2).edges()
