@@ -20,16 +20,12 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from kit import LAYERS
+from kit import LAYERS, um
 
 # rule, layer, minimum space, width over which it applies, run over which it applies (um)
 RULES = [("M1.e", "Metal1", 0.22, 0.3, 1.0), ("M1.f", "Metal1", 0.6, 10.0, 10.0)]
 for n in range(2, 6):
     RULES += [(f"M{n}.e", f"Metal{n}", 0.24, 0.39, 1.0), (f"M{n}.f", f"Metal{n}", 0.6, 10.0, 10.0)]
-
-
-def nm(value):
-    return int(round(value * 1000))
 
 
 def findings(layout, cell):
@@ -39,8 +35,8 @@ def findings(layout, cell):
         metal = pya.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name])))
         metal.merge()
         # the wide part, as the kit's deck takes it: what survives an opening by the width
-        wide_edges = metal.sized(-nm(width) // 2).sized(nm(width) // 2).edges()
-        pairs = metal.space_check(nm(space), False, pya.Region.Euclidian, None, nm(run) + 1, None)
+        wide_edges = metal.sized(-um(width) // 2).sized(um(width) // 2).edges()
+        pairs = metal.space_check(um(space), False, pya.Region.Euclidian, None, um(run) + 1, None)
         for pair in pairs.each():
             sides = [pya.Edges([pair.first]) & wide_edges, pya.Edges([pair.second]) & wide_edges]
             if any(side.length() > 0 for side in sides):
